@@ -1,0 +1,48 @@
+PYTHON ?= python3
+CONFIG := signoff/ebepacketsram.toml
+CORNER ?= tt
+# the march runs six ngspice processes in one sign-off job, so four jobs fill eight cores
+JOBS ?= 4
+SIGNOFF := signoff
+
+NETLISTS := cells/column.spice cells/array.spice cells/ebepacketsram.spice cells/read_path.spice
+DECKS := $(addprefix benches/,march.sp trim.sp wakeup.sp energy.sp leakage.sp)
+
+.PHONY: all views netlists decks test pytest signoff march clean
+
+all: views
+	@for bench in write trim; do \
+	  echo "== $$bench at $(CORNER)"; \
+	  $(SIGNOFF) sim $(CONFIG) $$bench --corner $(CORNER) --out build/make/$$bench || exit 1; \
+	done
+
+views: logic netlists decks
+
+netlists: $(NETLISTS)
+
+$(NETLISTS): cells/make_netlists.py cells/bitcell.spice cells/precharge.spice cells/write_driver.spice cells/sense_amp.spice
+	$(PYTHON) cells/make_netlists.py
+
+decks: $(DECKS)
+
+$(DECKS): benches/make_decks.py benches/stimulus.py
+	$(PYTHON) benches/make_decks.py
+
+include rtl/logic.mk
+
+test: views pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	  echo "== signoff run $$config"; \
+	  $(SIGNOFF) run $$config -j $(JOBS) || exit 1; \
+	done
+
+march: views
+	MARCH_ALL_CORNERS=$(MARCH_ALL_CORNERS) $(SIGNOFF) sim $(CONFIG) march --corner $(CORNER) --out build/make/march
+
+clean:
+	rm -rf build

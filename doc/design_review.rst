@@ -1,0 +1,133 @@
+Design review
+=============
+
+The plan was broken by reviewers who saw only the requirements and the plan. They worked concrete
+cases through it, and every case below failed on the plan as first written. The fix is in the
+design, and the last column names the testbench or run that covers it. The status is that of the
+sign-off run recorded in the README.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - At ss, a read of row 6 after row 5 saw rwl_en reach the word-line gates before the new
+       select lines, so row 5 pulsed and stole charge from the wrong bitline.
+     - serious
+     - The read and write enables pass through a copy of the predecode path (buffer pair, NAND2
+       and line driver) and reach the row gates after the select lines.
+     - trim reads row 6 after row 5 with inverse data at every corner; the march reads rows in order.
+   * - 2
+     - Write energy came to 2.7 to 2.9 pJ with 29 sequencer flip-flops and a replica bias that ran
+       all cycle, and a bench with the sequencer in d_cosim would have hidden it.
+     - serious
+     - DIN is latched in each column, so the sequencer has 14 flip-flops. The replica leg is off
+       in the high phase of a write. The energy bench runs the sequencer as kit cells on transistors.
+     - energy, row write_energy.
+   * - 3
+     - The model added the decoder delay to the delay-line delay although both start together,
+       and came out 26% slow.
+     - serious
+     - Access is clock to sense_start, plus the delay line, resolution and output. The decoder
+       enters the split only.
+     - not built yet: the model and its test are on the pending list.
+   * - 4
+     - The march would take 27 to 54 minutes a corner, over its time limit.
+     - serious
+     - Measured at 4,100 devices, a whole-macro access costs about 30 CPU seconds at tt once the
+       XSPICE truncation tolerance is restored. The march runs as six independent parts side by
+       side, and CI runs it at tt only.
+     - the README gives the CPU time of each bench from the sign-off run.
+   * - 5
+     - In a 100 ns power-down VDDP fell by 3 mV, so retention passed with the periphery still
+       powered.
+     - serious
+     - An NMOS on SLEEP discharges VDDP, and the bitlines are held at VSS in power-down.
+     - the march and wakeup print VDDP just before the wake-up, rows retention and wakeup.
+   * - 6
+     - A single 110 um header charged 2.2 pF at up to 40 mA at ff and dragged the always-on VDD
+       towards 0.6 V behind the package.
+     - serious
+     - A 4 um trickle device opens first, the 120 um main device one cycle later. Whole-macro
+       benches feed VDD through 0.5 ohm and 1 nH.
+     - wakeup prints the lowest VDD and the peak supply current.
+   * - 7
+     - The wakeup bench started in power-down from an operating point with every cell metastable,
+       so its read was random.
+     - serious
+     - The bench writes its word through the sequencer, powers down until VDDP is below 0.1 V and
+       wakes up.
+     - wakeup.
+   * - 8
+     - DOUT had no isolation, so the output latch drew crowbar current and woke up random.
+     - moderate
+     - The output latch sits on VDD behind isolation gates on CLAMP, which hold DOUT low until the
+       first read after wake-up.
+     - the march prints the highest DOUT level in power-down.
+   * - 9
+     - Power-down entry took several edges, so a host that stopped CLK left the header on.
+     - moderate
+     - Entry completes in the cycle that samples PD, with SLEEP and SLEEP_MAIN raised at its
+       falling edge.
+     - the sequencer testbench stops CLK after entry and checks SLEEP; the march stops CLK in
+       power-down.
+   * - 10
+     - The fast-hot leakage budget scaled the array alone and came out low.
+     - moderate
+     - The budget was corrected, and the stretch row is expected to stay unmet.
+     - leakage at ff and 85 C.
+   * - 11
+     - A 2 um by 0.3 um input pair alone used most of the offset aim.
+     - minor
+     - Each side of the pair is four repeated devices of 0.75 um by 0.3 um.
+     - sense_offset.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - The DIN latch was strobed by WE alone, which arrives 0.7 ns after the edge, so data that a
+       host changed 0.3 ns after the edge was written instead.
+     - serious
+     - The latch is open only while CLK and WE are both low, so it closes at the rising edge and
+       stays shut until WE has fallen.
+     - write moves DIN 0.3 ns after each edge and checks the stored word; every whole-macro bench
+       launches DIN 0.3 ns after the edge.
+   * - 13
+     - The bitlines were still clamped to VSS at the edge that served the first read after
+       wake-up, and the write drivers' PMOS pairs loaded the trickle header.
+     - serious
+     - The bitline hold follows SLEEP, so the bitlines precharge during the wake-up cycle, and the
+       first access is served at the edge after RDY rises.
+     - the march reads the walking ones after wake-up; wakeup.
+   * - 14
+     - At the end of a write, precharge reached the bitlines while WWL was still high, with no
+       read ratio in the cell to protect the new value.
+     - serious
+     - A replica write word line in the decoder, loaded like a row, holds WE and precharge off
+       until it has fallen.
+     - write checks the stored value after the word line has fallen.
+   * - 15
+     - A reset during power-down released the word-line clamps and both headers with VDDP at 0 V.
+     - serious
+     - Reset puts the sequencer in the power-down state (CLAMP, SLEEP and SLEEP_MAIN high, RDY
+       low), and it leaves through the normal wake-up.
+     - the march pulses RST_N in power-down and reads the walking ones back; the sequencer
+       testbench resets in power-down.

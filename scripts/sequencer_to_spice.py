@@ -1,0 +1,163 @@
+#!/usr/bin/env python3
+"""Write the sequencer's Yosys netlist as a SPICE subcircuit of kit cells."""
+
+import argparse
+import json
+import re
+import sys
+from collections import Counter
+from pathlib import Path
+
+PINS = ["CLK", "RST_N", "EN", "WE_IN", "A_IN0", "A_IN1", "A_IN2", "A_IN3", "PD",
+        "A0", "A1", "A2", "A3", "RWL_EN", "WWL_EN", "WE", "PRE_N", "SENSE_START",
+        "BIAS_EN", "CLAMP", "SLEEP", "SLEEP_MAIN", "RDY"]
+
+OUTPUT_BUFFER = "sg13g2_buf_2"
+TIES = {"0": ("sg13g2_tielo", "L_LO"), "1": ("sg13g2_tiehi", "L_HI")}
+
+
+def fail(message):
+    sys.exit("%s: %s" % (Path(sys.argv[0]).name, message))
+
+
+def kit_pin_orders(path):
+    orders = {}
+    for line in Path(path).read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0].lower() == ".subckt":
+            orders[fields[1]] = fields[2:]
+    return orders
+
+
+def pin_name(port, index, width):
+    return port if width == 1 else "%s%d" % (port, index)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--netlist", required=True, help="Yosys JSON netlist")
+    parser.add_argument("--cells", required=True, help="the kit's standard-cell SPICE")
+    parser.add_argument("--top", default="sequencer")
+    parser.add_argument("--output", required=True)
+    arguments = parser.parse_args()
+
+    module = json.loads(Path(arguments.netlist).read_text())["modules"].get(arguments.top)
+    if module is None:
+        fail("no module %s in %s" % (arguments.top, arguments.netlist))
+    orders = kit_pin_orders(arguments.cells)
+
+    # port bits
+    names = {}
+    inputs = set()
+    outputs = []
+    for port, body in module["ports"].items():
+        width = len(body["bits"])
+        for index, bit in enumerate(body["bits"]):
+            name = pin_name(port, index, width)
+            if body["direction"] == "input":
+                names[bit] = name
+                inputs.add(name)
+            elif body["direction"] == "output":
+                outputs.append((name, bit))
+            else:
+                fail("port %s is %s" % (port, body["direction"]))
+    found = sorted(list(names.values()) + [name for name, _ in outputs])
+    if found != sorted(PINS):
+        fail("netlist pins %s differ from the subcircuit's" % " ".join(found))
+
+    # internal nets, named after the logic where Yosys kept a name
+    port_names = set(module["ports"])
+    for net, body in sorted(module["netnames"].items(), key=lambda item: item[1].get("hide_name", 0)):
+        if body.get("hide_name") or net in port_names:
+            continue
+        width = len(body["bits"])
+        for index, bit in enumerate(body["bits"]):
+            if isinstance(bit, int) and bit not in names:
+                names[bit] = re.sub(r"\W", "_", pin_name(net, index, width))
+    for name, bit in outputs:
+        if isinstance(bit, int) and bit not in names:
+            names[bit] = "%s_logic" % name.lower()
+
+    def net(bit):
+        if isinstance(bit, str):
+            if bit not in TIES:
+                fail("undefined constant %s in the netlist" % bit)
+            ties_used.add(bit)
+            return "tie_%s" % ("high" if bit == "1" else "low")
+        return names.setdefault(bit, "net%d" % bit)
+
+    # kit cells
+    ties_used = set()
+    drivers = Counter()
+    loads = set()
+    instances = []
+    flops = 0
+    for number, (cell_name, body) in enumerate(module["cells"].items(), start=1):
+        kind = body["type"]
+        if kind not in orders:
+            fail("cell %s (%s) is not in the kit SPICE" % (cell_name, kind))
+        if kind.startswith("sg13g2_df"):
+            flops += 1
+        directions = body.get("port_directions", {})
+        nodes = []
+        for pin in orders[kind]:
+            if pin in ("VDD", "VSS"):
+                nodes.append(pin)
+            elif pin in body["connections"]:
+                bits = body["connections"][pin]
+                if len(bits) != 1:
+                    fail("pin %s of %s is %d bits wide" % (pin, cell_name, len(bits)))
+                nodes.append(net(bits[0]))
+                if directions.get(pin) == "output":
+                    drivers[nodes[-1]] += 1
+                else:
+                    loads.add(nodes[-1])
+            elif directions.get(pin, "output") == "output":
+                nodes.append("open_%d_%s" % (number, pin.lower()))
+            else:
+                fail("input %s of %s is not connected" % (pin, cell_name))
+        instances.append("Xcell%d %s %s" % (number, " ".join(nodes), kind))
+
+    # every net read by a cell or a pin has exactly one source
+    sources = Counter(drivers)
+    for name in inputs | {"tie_high", "tie_low"}:
+        sources[name] += 1
+    for name in sorted(loads | {net(bit) for _, bit in outputs}):
+        if sources[name] != 1:
+            fail("net %s has %d sources" % (name, sources[name]))
+
+    lines = [
+        "* generated by scripts/sequencer_to_spice.py from the Yosys netlist of rtl/sequencer.sv, do not edit",
+        ".include %s" % Path(arguments.cells).resolve(),
+        "",
+        ".subckt sequencer %s VDD VSS" % " ".join(PINS),
+        "",
+        "* logic",
+    ]
+    lines += instances
+    if ties_used:
+        lines += ["", "* constants"]
+        for value in sorted(ties_used):
+            kind, pin = TIES[value]
+            nodes = ["tie_%s" % ("high" if value == "1" else "low") if item == pin else item
+                     for item in orders[kind]]
+            lines.append("Xtie_%s %s %s" % ("high" if value == "1" else "low", " ".join(nodes), kind))
+
+    # every pin gets its own buffer, as in the d_cosim view
+    lines += ["", "* output buffers"]
+    for name, bit in outputs:
+        nodes = {"X": name, "A": net(bit), "VDD": "VDD", "VSS": "VSS"}
+        lines.append("Xoutput_%s %s %s" % (
+            name.lower(), " ".join(nodes[pin] for pin in orders[OUTPUT_BUFFER]), OUTPUT_BUFFER))
+    lines += [".ends sequencer", ""]
+    Path(arguments.output).write_text("\n".join(lines))
+
+    kinds = Counter(body["type"] for body in module["cells"].values())
+    print("%s: %d cells, %d flip-flops, %d output buffers" % (
+        arguments.output, sum(kinds.values()), flops, len(outputs)))
+    for kind, count in sorted(kinds.items()):
+        print("  %-18s %d" % (kind, count))
+
+
+if __name__ == "__main__":
+    main()
