@@ -72,16 +72,21 @@ TOP_PORTS = (["CLK", "RST_N", "EN", "WE"] + bus("ADDR", 4) + bus("DIN", COLUMNS)
              + ["PD"] + bus("TRIM", 3) + bus("DOUT", COLUMNS) + ["RDY", "VDD", "VSS"])
 
 
+def periphery(wwl, rwl):
+    """Sequencer, row decoder, delay line and header, shared by the macro and the read path."""
+    return [wrap(["Xseq CLK RST_N EN WE"] + bus("ADDR", 4)
+                 + ["PD a0 a1 a2 a3 rwl_en wwl_en we_ctl pre_n sense_start bias_en",
+                    "clamp sleep sleep_main RDY VDD VSS sequencer"]),
+            wrap(["Xdecoder a0 a1 a2 a3 rwl_en wwl_en we_ctl pre_n CLK clamp"]
+                 + rwl + wwl + ["we_col pre_n_col clk_col VDDP VDD VSS row_decoder"]),
+            "Xdelay sense_start TRIM0 TRIM1 TRIM2 bias_en sae VDDP VDD VSS delay_line",
+            "Xheader sleep sleep_main VDDP VDD VSS header"]
+
+
 def top():
     wwl, rwl = bus("WWL", ROWS), bus("RWL", ROWS)
     body = [wrap([".subckt ebepacketsram"] + TOP_PORTS)]
-    body.append(wrap(["Xseq CLK RST_N EN WE"] + bus("ADDR", 4)
-                     + ["PD a0 a1 a2 a3 rwl_en wwl_en we_ctl pre_n sense_start bias_en",
-                        "clamp sleep sleep_main RDY VDD VSS sequencer"]))
-    body.append(wrap(["Xdecoder a0 a1 a2 a3 rwl_en wwl_en we_ctl pre_n CLK clamp"]
-                     + rwl + wwl + ["we_col pre_n_col clk_col VDDP VDD VSS row_decoder"]))
-    body.append("Xdelay sense_start TRIM0 TRIM1 TRIM2 bias_en sae VDDP VDD VSS delay_line")
-    body.append("Xheader sleep sleep_main VDDP VDD VSS header")
+    body += periphery(wwl, rwl)
     # the bitline hold follows sleep and the output isolation follows clamp
     body.append(wrap(["Xarray"] + bus("DIN", COLUMNS) + bus("DOUT", COLUMNS)
                      + ["clk_col we_col pre_n_col sleep sae clamp"]
@@ -130,13 +135,7 @@ def read_path():
     others = COLUMNS - 1
     wwl, rwl = bus("WWL", ROWS), bus("RWL", ROWS)
     body = [wrap([".subckt read_path"] + READ_PATH_PORTS)]
-    body.append(wrap(["Xseq CLK RST_N EN WE"] + bus("ADDR", 4)
-                     + ["PD a0 a1 a2 a3 rwl_en wwl_en we_ctl pre_n sense_start bias_en",
-                        "clamp sleep sleep_main RDY VDD VSS sequencer"]))
-    body.append(wrap(["Xdecoder a0 a1 a2 a3 rwl_en wwl_en we_ctl pre_n CLK clamp"]
-                     + rwl + wwl + ["we_col pre_n_col clk_col VDDP VDD VSS row_decoder"]))
-    body.append("Xdelay sense_start TRIM0 TRIM1 TRIM2 bias_en sae VDDP VDD VSS delay_line")
-    body.append("Xheader sleep sleep_main VDDP VDD VSS header")
+    body += periphery(wwl, rwl)
     body.append(wrap(["Xcol0 DIN0 clk_col we_col pre_n_col sleep sae clamp DOUT0"]
                      + wwl + rwl + ["VDDP VDD VSS column"]))
 

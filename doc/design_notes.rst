@@ -79,6 +79,16 @@ Package node at ss
    package model carries 0.5 pF of pin capacitance there, far too little to act as decoupling,
    and every corner runs through.
 
+Threads in the margin extraction
+   numpy's OpenBLAS started worker threads on every core for the curve post-processing, 0.75 CPU
+   seconds in 0.39 s of wall time. The post script sets ``OPENBLAS_NUM_THREADS=1`` before it
+   imports numpy.
+
+Control-language traps in the offset bench
+   ``>`` inside ``let`` is a redirection, so comparisons there use ``gt`` and ``lt``. Vectors made
+   after a ``tran`` vanish with its plot, so the bisection variables are declared before the first
+   analysis. A clean 0 can read -3 uV, so the level check takes ``abs()``.
+
 Output step of the transient
    A 10 ps print step also capped the internal step at 10 ps and doubled the run time of the whole
    macro. Whole-macro decks print at 0.1 ns and let the step control choose.

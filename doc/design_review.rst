@@ -3,21 +3,22 @@ Design review
 
 The plan was broken by reviewers who saw only the requirements and the plan. They worked concrete
 cases through it, and every case below failed on the plan as first written. The fix is in the
-design, and the last column names the testbench or run that covers it. The status is that of the
-sign-off run recorded in the README.
+design, the fifth column names the testbench or run that covers it, and the last gives its
+status in run C1, the CI run recorded in the README.
 
 Plan review
 -----------
 
 .. list-table::
    :header-rows: 1
-   :widths: 4 30 8 30 28
+   :widths: 4 26 8 26 22 14
 
    * - #
      - Failing case
      - Severity
      - Fix
      - Covered by
+     - Status in run C1
    * - 1
      - At ss, a read of row 6 after row 5 saw rwl_en reach the word-line gates before the new
        select lines, so row 5 pulsed and stole charge from the wrong bitline.
@@ -25,6 +26,7 @@ Plan review
      - The read and write enables pass through a copy of the predecode path (buffer pair, NAND2
        and line driver) and reach the row gates after the select lines.
      - trim reads row 6 after row 5 with inverse data at every corner; the march reads rows in order.
+     - passes: trim at every corner, the march at tt
    * - 2
      - Write energy came to 2.7 to 2.9 pJ with 29 sequencer flip-flops and a replica bias that ran
        all cycle, and a bench with the sequencer in d_cosim would have hidden it.
@@ -32,6 +34,7 @@ Plan review
      - DIN is latched in each column, so the sequencer has 14 flip-flops. The replica leg is off
        in the high phase of a write. The energy bench runs the sequencer as kit cells on transistors.
      - energy, row write_energy.
+     - fails: 3.00 pJ at tt, on the pending list
    * - 3
      - The model added the decoder delay to the delay-line delay although both start together,
        and came out 26% slow.
@@ -39,6 +42,7 @@ Plan review
      - Access is clock to sense_start, plus the delay line, resolution and output. The decoder
        enters the split only.
      - not built yet: the model and its test are on the pending list.
+     - not built
    * - 4
      - The march would take 27 to 54 minutes a corner, over its time limit.
      - serious
@@ -46,12 +50,14 @@ Plan review
        XSPICE truncation tolerance is restored. The march runs as six independent parts side by
        side, and CI runs it at tt only.
      - the README gives the CPU time of each bench from the sign-off run.
+     - open: 67 CPU minutes at tt, other corners not run
    * - 5
      - In a 100 ns power-down VDDP fell by 3 mV, so retention passed with the periphery still
        powered.
      - serious
      - An NMOS on SLEEP discharges VDDP, and the bitlines are held at VSS in power-down.
      - the march and wakeup print VDDP just before the wake-up, rows retention and wakeup.
+     - passes: VDDP at 0.4 to 0.6 mV before the wake-up
    * - 6
      - A single 110 um header charged 2.2 pF at up to 40 mA at ff and dragged the always-on VDD
        towards 0.6 V behind the package.
@@ -59,6 +65,7 @@ Plan review
      - A 4 um trickle device opens first, the 120 um main device one cycle later. Whole-macro
        benches feed VDD through 0.5 ohm and 1 nH.
      - wakeup prints the lowest VDD and the peak supply current.
+     - VDD stays above 1.05 V; the peak current is 5.3 mA at ff, over the 3 mA budget
    * - 7
      - The wakeup bench started in power-down from an operating point with every cell metastable,
        so its read was random.
@@ -66,12 +73,14 @@ Plan review
      - The bench writes its word through the sequencer, powers down until VDDP is below 0.1 V and
        wakes up.
      - wakeup.
+     - passes at tt, ss, ff and fs; sf stops on a time step
    * - 8
      - DOUT had no isolation, so the output latch drew crowbar current and woke up random.
      - moderate
      - The output latch sits on VDD behind isolation gates on CLAMP, which hold DOUT low until the
        first read after wake-up.
      - the march prints the highest DOUT level in power-down.
+     - passes: DOUT at most 0.6 mV in power-down
    * - 9
      - Power-down entry took several edges, so a host that stopped CLK left the header on.
      - moderate
@@ -79,29 +88,33 @@ Plan review
        falling edge.
      - the sequencer testbench stops CLK after entry and checks SLEEP; the march stops CLK in
        power-down.
+     - passes: no failure and no unknown output
    * - 10
      - The fast-hot leakage budget scaled the array alone and came out low.
      - moderate
      - The budget was corrected, and the stretch row is expected to stay unmet.
      - leakage at ff and 85 C.
+     - printed: 1922 nA at ff and 85 C
    * - 11
      - A 2 um by 0.3 um input pair alone used most of the offset aim.
      - minor
-     - Each side of the pair is four repeated devices of 0.75 um by 0.3 um.
+     - Each side of the pair is four repeated devices of 1 um by 0.3 um.
      - sense_offset.
+     - passes: 8.9 mV worst (fs)
 
 Second review
 -------------
 
 .. list-table::
    :header-rows: 1
-   :widths: 4 30 8 30 28
+   :widths: 4 26 8 26 22 14
 
    * - #
      - Failing case
      - Severity
      - Fix
      - Covered by
+     - Status in run C1
    * - 12
      - The DIN latch was strobed by WE alone, which arrives 0.7 ns after the edge, so data that a
        host changed 0.3 ns after the edge was written instead.
@@ -110,6 +123,7 @@ Second review
        stays shut until WE has fallen.
      - write moves DIN 0.3 ns after each edge and checks the stored word; every whole-macro bench
        launches DIN 0.3 ns after the edge.
+     - passes at every corner
    * - 13
      - The bitlines were still clamped to VSS at the edge that served the first read after
        wake-up, and the write drivers' PMOS pairs loaded the trickle header.
@@ -117,13 +131,17 @@ Second review
      - The bitline hold follows SLEEP, so the bitlines precharge during the wake-up cycle, and the
        first access is served at the edge after RDY rises.
      - the march reads the walking ones after wake-up; wakeup.
+     - passes at tt (march) and in wakeup
    * - 14
      - At the end of a write, precharge reached the bitlines while WWL was still high, with no
        read ratio in the cell to protect the new value.
      - serious
      - A replica write word line in the decoder, loaded like a row, holds WE and precharge off
        until it has fallen.
-     - write checks the stored value after the word line has fallen.
+     - write checks the stored value after the word line has fallen; run outside CI at tt and ss
+       with 20 mismatch samples each (``signoff sim ... write --samples 20``), every sample kept
+       its new value.
+     - passes
    * - 15
      - A reset during power-down released the word-line clamps and both headers with VDDP at 0 V.
      - serious
@@ -131,3 +149,4 @@ Second review
        low), and it leaves through the normal wake-up.
      - the march pulses RST_N in power-down and reads the walking ones back; the sequencer
        testbench resets in power-down.
+     - passes at tt

@@ -29,22 +29,48 @@ The macro has one supply. The array, the sequencer, the word-line and bitline cl
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), with junction areas and estimated wire loads. Run S1 is `signoff run signoff/ebepacketsram.toml -j 4` on the committed sources, and run M1 is `make march` at tt on the same sources.
+Every figure below comes from the schematic, because no block is drawn yet, with junction areas on every device and estimated wire loads. They were printed by run C1: `.ci/run` on a clean clone of commit fd2d224 on 2026-12-23, which took 33 minutes on 8 cores. The sign-off verdict of that run and of every later one is its last line, and C1 ended in SIGNOFF FAIL only because the wakeup row at sf was missing from the pending list.
 
-| row | limit | figure | corners | view | run |
-|---|---|---|---|---|---|
-| function_typical (march words) | at least 48 | 48 | tt | schematic | M1, S1 |
-| retention (words after power-down) | at least 16 | 16 at tt, other corners not run | tt | schematic | M1, S1 |
-| read access at the trimmed code | at most 4.0 ns | 1.45 (tt), 2.56 (ss), 0.91 (ff), 1.88 (sf), 1.88 (fs) | all | schematic | S1 |
-| bitline split at SAE after trim | at least 50 mV | 696 to 871 mV, trimmed code 0 | all | schematic | S1 |
-| write, WWL to 90% of VDD | at most 2.0 ns | 0.18 (tt), 0.28 (ss), 0.12 (ff), 0.22 (sf), 0.22 (fs) | all | schematic | S1 |
-| read SNM, mean minus 3 sigma | at least 150 mV | 385 mV worst (fs) | all, 20 samples | schematic | S1 |
-| write margin, mean minus 3 sigma | at least 150 mV | 329 mV worst (sf) | all, 20 samples | schematic | S1 |
-| sense amplifier offset sigma | at most 12.5 mV | 8.9 mV worst (fs) | all, 20 samples | schematic | S1 |
-| wake-up to first correct read | at most 25 ns | 21.2 ns at tt | all | schematic | S1 |
-| write energy at 100 MHz | at most 2.5 pJ | 3.00 pJ, unmet | tt | schematic | S1 |
-| power-down leakage (stretch) | at most 300 nA | 30 nA | tt | schematic | S1 |
-| power-down leakage at 85 C (stretch) | at most 2 uA | see S1 | ff | schematic | S1 |
+| row | limit | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|---|
+| march words (function_typical, function) | at least 48 | 48 | not run | not run | not run | not run |
+| words retained over power-down (retention) | at least 16 | 16 | not run | not run | not run | not run |
+| read access at the trimmed code (ns) | at most 4.0 | 1.45 | 2.56 | 0.91 | 1.88 | 1.88 |
+| bitline split at SAE after trim (mV) | at least 50 | 747 | 871 | 696 | 705 | 686 |
+| trimmed code | | 0 | 0 | 0 | 0 | 0 |
+| read access at code 3 (ns) | printed | 1.55 | 2.76 | 0.96 | 2.00 | 2.00 |
+| split at code 3 (mV) | printed | 871 | 972 | 767 | 807 | 806 |
+| write, WWL to 90% of VDD (ns) | at most 2.0 | 0.18 | 0.28 | 0.12 | 0.22 | 0.22 |
+| read SNM, mean minus 3 sigma, 20 samples (mV) | at least 150 | 458 | 426 | 482 | 437 | 385 |
+| write margin, mean minus 3 sigma, 20 samples (mV) | at least 150 | 427 | 399 | 460 | 329 | 390 |
+| sense amplifier offset sigma, 20 samples (mV) | at most 12.5 | 8.6 | 8.2 | 8.9 | 7.6 | 8.9 |
+| wake-up to the first correct read (ns) | at most 25 | 21.2 | 22.2 | 20.7 | no figure | 21.6 |
+| write energy at 100 MHz (pJ) | at most 2.5 | 3.00, unmet | | | | |
+| power-down current (nA, stretch) | at most 300 | 30 | | | | |
+| power-down current at 85 C (nA, stretch) | at most 2000 | | | 1922 | | |
+
+The wakeup bench also prints the lowest VDD behind the package (1.168 V at tt, 1.057 V at fs) and the peak supply current during the wake-up (3.7 mA at tt, 5.3 mA at ff), which is over the 3 mA the plan budgets for the trickle header. The sense amplifier's offset has a systematic part of about -3.5 mV at every corner. With the cell's read current of 110 uA at tt, the bitlines split by hundreds of millivolts before SAE even at code 0, so the trim search takes code 0 at every corner.
+
+The read butterfly at tt (doc/butterfly_tt.png, sample 1 of the cell_margins row) and the trim sweep at tt (doc/trim_tt.png) are drawn by doc/make_plots.py from the run folders of C1, on the schematic.
+
+## CPU time
+
+The CPU time of each bench in run C1, where every ngspice run has one thread. The march figure is the sum over its six parts, the others are the time of one run.
+
+| bench | runs in CI | one run | whole bench |
+|---|---|---|---|
+| march | 1 (tt) | 9.6 to 13.2 min a part, 15.3 min wall | 67 CPU min |
+| cell_margins | 5 x 20 | under 1 s, plus the extraction | 1.5 min |
+| sense_offset | 5 x 20 | 10 s | 16 min |
+| write | 5 | 12 s | 1 min |
+| trim | 5 | 6.6 to 14.5 min | 42.5 min |
+| wakeup | 5 | 6 to 8 min (sf stops after 1.3 min) | 25.8 min |
+| energy | 1 | 8.6 min | 8.6 min |
+| leakage | 2 | 4.8 to 6.7 min | 11.4 min |
+| logic | 1 | under 1 s | |
+
+The runs of trim, wakeup, energy and leakage are wall times of single-thread runs on a loaded machine, read from their run folders.
+
 ## Building and testing
 
 The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Yosys with read_slang, Python 3 with numpy and pytest, the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`, the project's sign-off tool. The last line that `signoff run` prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on the pending list, signoff/pending, which CI prints.
