@@ -28,7 +28,7 @@ XMstart_n start_bar START VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145
 
 * starving legs, each a sixteenth of the diode
 * eight fixed legs and 1, 2 and 4 legs on TRIM0 to TRIM2, a set bit turns its legs off
-* leave the legs on while START is low and let Mdischarge sink their current,
+* leave the legs on while START is low and let the discharge device sink their current,
 * because a switch in their source or drain kicks the bias or shares charge into the ramp when START rises
 XMselect_base_1 leg_base_1 VSS VDDP VDD sg13_lv_pmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
 XMstarve_base_1 ramp bias leg_base_1 VDD sg13_lv_pmos w=0.15u l=0.36u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u

@@ -29,7 +29,7 @@ The macro has one supply. The array, the sequencer, the word-line and bitline cl
 
 ## Results
 
-Every figure below comes from the schematic, because no block is drawn yet, with junction areas on every device and estimated wire loads. They were printed by run C1: `.ci/run` on a clean clone of commit fd2d224 on 2026-12-23, which took 33 minutes on 8 cores. The sign-off verdict of that run and of every later one is its last line, and C1 ended in SIGNOFF FAIL only because the wakeup row at sf was missing from the pending list.
+Every figure below comes from the schematic, because no block is drawn yet, with junction areas on every device and estimated wire loads. They were printed by run C1: `.ci/run` on a clean clone of commit fd2d224 on 2026-12-23, which took 33 minutes on 8 cores. C1 ended in SIGNOFF FAIL only because the wakeup row at sf was missing from the pending list. Run C2, the same command on commit 0cee77b with that row added, printed the same figures, ended in SIGNOFF OPEN and took 31 minutes.
 
 | row | limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
@@ -69,7 +69,7 @@ The CPU time of each bench in run C1, where every ngspice run has one thread. Th
 | leakage | 2 | 4.8 to 6.7 min | 11.4 min |
 | logic | 1 | under 1 s | |
 
-The runs of trim, wakeup, energy and leakage are wall times of single-thread runs on a loaded machine, read from their run folders.
+Before the march was split, a four-access version of it (nine clock cycles with reset and wake-up) took 6.9 CPU minutes at tt, and 3.6 CPU minutes once the XSPICE truncation tolerance was restored, about 30 CPU seconds for each access of the whole macro. The runs of trim, wakeup, energy and leakage are wall times of single-thread runs on a loaded machine, read from their run folders.
 
 ## Building and testing
 
