@@ -202,6 +202,8 @@ def access_lines(tag, edge, word, previous, bits, columns):
                   f"when v({SAE_NODE})=half rise=1 from={edge:.3f}n to={edge + HALF_NS:.3f}n",
                   f"let split_column = abs(bl_{tag}_{column})",
                   f"if split_column < split_{tag}", f"let split_{tag} = split_column", "end"]
+    # a split that was never measured counts as none
+    lines += [f"if split_{tag} > 5", f"let split_{tag} = 0", "end"]
     return lines
 
 

@@ -22,7 +22,7 @@ XMreplica_foot replica8 BIAS_EN VSS VSS sg13_lv_nmos w=0.18u l=0.13u as=0.0522p 
 * bias held at VDDP while BIAS_EN is low
 XMbias_off bias BIAS_EN VDDP VDD sg13_lv_pmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
 
-* start inverter
+* start inverter, drives only the discharge device
 XMstart_p start_bar START VDDP VDD sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XMstart_n start_bar START VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
 
@@ -61,17 +61,17 @@ XMstarve_trim2_3 ramp bias leg_trim2_3 VDD sg13_lv_pmos w=0.15u l=0.36u as=0.043
 XMselect_trim2_4 leg_trim2_4 TRIM2 VDDP VDD sg13_lv_pmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
 XMstarve_trim2_4 ramp bias leg_trim2_4 VDD sg13_lv_pmos w=0.15u l=0.36u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 
-* ramp reset and load
+* ramp reset and load, the load sets the delay against the starving current
 XMdischarge ramp start_bar VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
 XMramp_load VSS ramp VSS VSS sg13_lv_nmos w=0.5u l=0.2u as=0.145p ad=0.145p ps=1.58u pd=1.58u
 
-* threshold and delayed start
+* threshold and delayed start, a minimum inverter senses the ramp and the second drives the nand
 XMsense_p ramp_bar ramp VDDP VDD sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
 XMsense_n ramp_bar ramp VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
 XMdelayed_p delayed ramp_bar VDDP VDD sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 XMdelayed_n delayed ramp_bar VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 
-* SAE is START and its delayed copy, so it falls with START
+* SAE is START and its delayed copy, so it falls with START; sized to drive the 20u/10u driver
 XMgate_p_start sae_bar START VDDP VDD sg13_lv_pmos w=5u l=0.13u as=1.45p ad=1.45p ps=10.58u pd=10.58u
 XMgate_p_delayed sae_bar delayed VDDP VDD sg13_lv_pmos w=5u l=0.13u as=1.45p ad=1.45p ps=10.58u pd=10.58u
 XMgate_n_start sae_bar START gate_stack VSS sg13_lv_nmos w=6u l=0.13u as=1.74p ad=1.74p ps=12.58u pd=12.58u

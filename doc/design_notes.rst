@@ -2,6 +2,8 @@ Design notes
 ============
 
 Each entry is a failure met while the macro was built, with its cause and the fix that was kept.
+Unless another run is named, a figure here comes from one ``signoff sim`` run of the block's own
+bench or of a scratch deck at tt on the schematic, made while the block was designed.
 
 Circuits
 --------
@@ -56,7 +58,7 @@ Supply level in ngspice control blocks
    the write bench measured nothing. Decks take the level through ``.csparam supply={vdd}``.
 
 XSPICE truncation tolerance
-   A four-access march took 6.9 CPU minutes, and the full march was heading for two hours a
+   A four-access march (``make_decks.py --short``, signoff sim at tt) took 6.9 CPU minutes, and the full march was heading for two hours a
    corner. ngspice cuts trtol from 7 to 1 for the whole circuit once an XSPICE device is present,
    which is what the d_cosim sequencer brings. The march decks set ``xtrtol=7`` in their control
    block, which halved the run time (3.6 CPU minutes for the same four accesses, the same words).
