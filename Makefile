@@ -5,8 +5,8 @@ CORNER ?= tt
 JOBS ?= 4
 SIGNOFF := signoff
 
-NETLISTS := cells/column.spice cells/array.spice cells/ebepacketsram.spice cells/read_path.spice
-DECKS := $(addprefix benches/,march.sp trim.sp wakeup.sp energy.sp leakage.sp)
+NETLISTS := cells/column.spice cells/array.spice cells/ebepacketsram.spice cells/ebepacketsram_metered.spice
+DECKS := $(addprefix build/benches/,march_patterns.sp march_retention.sp trim.sp wakeup.sp energy.sp leakage.sp)
 
 .PHONY: all views netlists decks test pytest signoff march clean
 
@@ -25,10 +25,11 @@ $(NETLISTS): cells/make_netlists.py cells/bitcell.spice cells/precharge.spice ce
 
 decks: $(DECKS)
 
-$(DECKS): benches/make_decks.py benches/stimulus.py
+$(DECKS) &: benches/make_decks.py benches/stimulus.py cells/make_netlists.py
 	$(PYTHON) benches/make_decks.py
 
 include rtl/logic.mk
+include layout/layout.mk
 
 test: views pytest signoff
 
@@ -42,7 +43,7 @@ signoff:
 	done
 
 march: views
-	MARCH_ALL_CORNERS=$(MARCH_ALL_CORNERS) $(SIGNOFF) sim $(CONFIG) march --corner $(CORNER) --out build/make/march
+	$(SIGNOFF) sim $(CONFIG) march --corner $(CORNER) --out build/make/march
 
 clean:
 	rm -rf build

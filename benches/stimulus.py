@@ -5,6 +5,9 @@ EDGE_NS = 0.1
 # inputs move one host flip-flop delay after the rising edge that launched them
 LAUNCH_NS = 0.3
 FIRST_EDGE_NS = 5.0
+RAMP_NS = 4.0
+RAMP_PIECES = 20
+START_TIP_V = 0.05
 WORD_BITS = 16
 
 # source impedance of every pin, a small host driver
@@ -84,17 +87,39 @@ class Host:
         return f"pwl({text})"
 
 
+def ramp_points(pieces=RAMP_PIECES):
+    points = []
+    for index in range(pieces + 1):
+        share = index / pieces
+        level = share * share * (3 - 2 * share)
+        points.append(f"{RAMP_NS * share:.3f}n {{{level:.4f}*vdd}}")
+    return " ".join(points)
+
+
 def supply_lines():
     return [
         "* macro supply through the package, no decoupling outside the macro",
-        "Vsupply supply 0 {vdd}",
+        "* the supply ramps up with RST_N low, so the run starts from the reset state; the ramp is",
+        "* an S-curve in short pieces, because its corners cap the time step while the array settles",
+        f"Vsupply supply 0 pwl({ramp_points()})",
         "Rsupply supply supply_l 0.5",
-        "* pin capacitance of the package, far too small to decouple; without it the node between",
-        "* the package resistance and inductance has no capacitance and the step control fails at ss",
-        "Cpackage supply_l 0 0.5p",
         "Lsupply supply_l vdd 1n",
         "Vhost vhost 0 {vdd}",
     ]
+
+
+def cell_start_lines(stored, rows=16, columns=WORD_BITS, prefix="xsram.xarray"):
+    """A small charge on one storage node of every cell, which tips it to STORED(row) at power-up.
+
+    Corner runs carry no mismatch, so without it every cell would rise through the supply ramp
+    balanced at its metastable point and all 256 would resolve at once.
+    """
+    lines = ["* power-up state of the array"]
+    for row in range(rows):
+        for column in range(columns):
+            node = "q" if (stored(row) >> column) & 1 else "qb"
+            lines.append(f".ic v({prefix}.xcol{column}.xcell{row}.{node})={START_TIP_V}")
+    return lines
 
 
 def pin_lines(host, pins=INPUT_PINS):

@@ -41,7 +41,7 @@ XMno Y y1 VSS  VSS sg13_lv_nmos w=4.0u l=0.13u ng=2 as=0.58p ad=0.58p ps=6.58u p
 .subckt row_decoder A0 A1 A2 A3 RWL_EN WWL_EN WE PRE_N CLK CLAMP
 + RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
 + WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
-+ WE_COL PRE_N_COL CLK_COL VDDP VDD VSS
++ WE_COL PRE_N_COL CLK_COL RWL_EN_D VDDP VDD VSS
 
 * address literals
 Xa0n A0  a0_n VDDP VDD VSS decoder_inv
@@ -74,28 +74,28 @@ Xpb2 pb2_n pb2 VDDP VDD VSS decoder_line
 Xpb3 pb3_n pb3 VDDP VDD VSS decoder_line
 
 * enables through the predecode copy
-Xrwl_en RWL_EN rwl_en_d VDDP VDD VSS decoder_enable
+Xrwl_en RWL_EN RWL_EN_D VDDP VDD VSS decoder_enable
 Xwwl_en WWL_EN wwl_en_d VDDP VDD VSS decoder_enable
 Xwe     WE     we_d     VDDP VDD VSS decoder_enable
 Xpre_n  PRE_N  pre_n_d  VDDP VDD VSS decoder_enable
 
 * row drivers
-Xrow0  pa0 pb0 rwl_en_d wwl_en_d CLAMP RWL0  WWL0  VDDP VDD VSS wordline_driver
-Xrow1  pa1 pb0 rwl_en_d wwl_en_d CLAMP RWL1  WWL1  VDDP VDD VSS wordline_driver
-Xrow2  pa2 pb0 rwl_en_d wwl_en_d CLAMP RWL2  WWL2  VDDP VDD VSS wordline_driver
-Xrow3  pa3 pb0 rwl_en_d wwl_en_d CLAMP RWL3  WWL3  VDDP VDD VSS wordline_driver
-Xrow4  pa0 pb1 rwl_en_d wwl_en_d CLAMP RWL4  WWL4  VDDP VDD VSS wordline_driver
-Xrow5  pa1 pb1 rwl_en_d wwl_en_d CLAMP RWL5  WWL5  VDDP VDD VSS wordline_driver
-Xrow6  pa2 pb1 rwl_en_d wwl_en_d CLAMP RWL6  WWL6  VDDP VDD VSS wordline_driver
-Xrow7  pa3 pb1 rwl_en_d wwl_en_d CLAMP RWL7  WWL7  VDDP VDD VSS wordline_driver
-Xrow8  pa0 pb2 rwl_en_d wwl_en_d CLAMP RWL8  WWL8  VDDP VDD VSS wordline_driver
-Xrow9  pa1 pb2 rwl_en_d wwl_en_d CLAMP RWL9  WWL9  VDDP VDD VSS wordline_driver
-Xrow10 pa2 pb2 rwl_en_d wwl_en_d CLAMP RWL10 WWL10 VDDP VDD VSS wordline_driver
-Xrow11 pa3 pb2 rwl_en_d wwl_en_d CLAMP RWL11 WWL11 VDDP VDD VSS wordline_driver
-Xrow12 pa0 pb3 rwl_en_d wwl_en_d CLAMP RWL12 WWL12 VDDP VDD VSS wordline_driver
-Xrow13 pa1 pb3 rwl_en_d wwl_en_d CLAMP RWL13 WWL13 VDDP VDD VSS wordline_driver
-Xrow14 pa2 pb3 rwl_en_d wwl_en_d CLAMP RWL14 WWL14 VDDP VDD VSS wordline_driver
-Xrow15 pa3 pb3 rwl_en_d wwl_en_d CLAMP RWL15 WWL15 VDDP VDD VSS wordline_driver
+Xrow0  pa0 pb0 RWL_EN_D wwl_en_d CLAMP RWL0  WWL0  VDDP VDD VSS wordline_driver
+Xrow1  pa1 pb0 RWL_EN_D wwl_en_d CLAMP RWL1  WWL1  VDDP VDD VSS wordline_driver
+Xrow2  pa2 pb0 RWL_EN_D wwl_en_d CLAMP RWL2  WWL2  VDDP VDD VSS wordline_driver
+Xrow3  pa3 pb0 RWL_EN_D wwl_en_d CLAMP RWL3  WWL3  VDDP VDD VSS wordline_driver
+Xrow4  pa0 pb1 RWL_EN_D wwl_en_d CLAMP RWL4  WWL4  VDDP VDD VSS wordline_driver
+Xrow5  pa1 pb1 RWL_EN_D wwl_en_d CLAMP RWL5  WWL5  VDDP VDD VSS wordline_driver
+Xrow6  pa2 pb1 RWL_EN_D wwl_en_d CLAMP RWL6  WWL6  VDDP VDD VSS wordline_driver
+Xrow7  pa3 pb1 RWL_EN_D wwl_en_d CLAMP RWL7  WWL7  VDDP VDD VSS wordline_driver
+Xrow8  pa0 pb2 RWL_EN_D wwl_en_d CLAMP RWL8  WWL8  VDDP VDD VSS wordline_driver
+Xrow9  pa1 pb2 RWL_EN_D wwl_en_d CLAMP RWL9  WWL9  VDDP VDD VSS wordline_driver
+Xrow10 pa2 pb2 RWL_EN_D wwl_en_d CLAMP RWL10 WWL10 VDDP VDD VSS wordline_driver
+Xrow11 pa3 pb2 RWL_EN_D wwl_en_d CLAMP RWL11 WWL11 VDDP VDD VSS wordline_driver
+Xrow12 pa0 pb3 RWL_EN_D wwl_en_d CLAMP RWL12 WWL12 VDDP VDD VSS wordline_driver
+Xrow13 pa1 pb3 RWL_EN_D wwl_en_d CLAMP RWL13 WWL13 VDDP VDD VSS wordline_driver
+Xrow14 pa2 pb3 RWL_EN_D wwl_en_d CLAMP RWL14 WWL14 VDDP VDD VSS wordline_driver
+Xrow15 pa3 pb3 RWL_EN_D wwl_en_d CLAMP RWL15 WWL15 VDDP VDD VSS wordline_driver
 
 * replica write word line, always selected, loaded like a row
 * WE and precharge are held until it falls, so a written row is isolated before its bitlines move

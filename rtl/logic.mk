@@ -2,6 +2,11 @@
 
 SEQUENCER_KIT      = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 SEQUENCER_LIBERTY  = $(SEQUENCER_KIT)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+# the d_cosim bridges take each corner's timing from the kit's library at that supply
+SEQUENCER_LIBERTY_typ  = $(SEQUENCER_LIBERTY)
+SEQUENCER_LIBERTY_slow = $(SEQUENCER_KIT)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
+SEQUENCER_LIBERTY_fast = $(SEQUENCER_KIT)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
+SEQUENCER_COSIM    = $(foreach library,typ slow fast,$(SEQUENCER_BUILD)/sequencer_cosim_$(library).spice)
 SEQUENCER_CELLS    = $(SEQUENCER_KIT)/spice/sg13g2_stdcell.spice
 SEQUENCER_SPICEINIT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
 SEQUENCER_BUILD    = build/sequencer
@@ -40,7 +45,7 @@ SEQUENCER_FLATTEN = \
 
 .PHONY: logic sequencer-test sequencer-smoke
 
-logic: $(SEQUENCER_BUILD)/sequencer_cosim.spice $(SEQUENCER_BUILD)/sequencer_gates.spice
+logic: $(SEQUENCER_COSIM) $(SEQUENCER_BUILD)/sequencer_gates.spice
 
 $(SEQUENCER_BUILD):
 	mkdir -p $@
@@ -49,9 +54,10 @@ $(SEQUENCER_BUILD):
 $(SEQUENCER_BUILD)/sequencer_cosim.vvp: $(SEQUENCER_RTL) rtl/sequencer_cosim.sv | $(SEQUENCER_BUILD)
 	iverilog -g2012 -Wall -s sequencer_cosim -o $@ $^
 
-$(SEQUENCER_BUILD)/sequencer_cosim.spice: $(SEQUENCER_BUILD)/sequencer_cosim.vvp scripts/sequencer_cosim.py
+$(SEQUENCER_BUILD)/sequencer_cosim_%.spice: $(SEQUENCER_BUILD)/sequencer_cosim.vvp scripts/sequencer_cosim.py
 	@$(SEQUENCER_KIT_CHECK)
-	python3 scripts/sequencer_cosim.py --liberty $(SEQUENCER_LIBERTY) --cells $(SEQUENCER_CELLS) \
+	@test -f "$(SEQUENCER_LIBERTY_$*)" || { echo "sequencer: no Liberty for '$*'" >&2; exit 1; }
+	python3 scripts/sequencer_cosim.py --liberty $(SEQUENCER_LIBERTY_$*) --cells $(SEQUENCER_CELLS) \
 		--vvp $< --output $@
 
 # kit-cell view

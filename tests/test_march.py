@@ -7,67 +7,57 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import march  # noqa: E402
 
-WALKING_LOG = """
-Circuit: march, walking on the low rows
-words_correct = 8
-retained_words = 8
-vddp_before_wake_v = 0.0123
-dout_pd_max_v = 0.0004
-"""
 
-
-def test_figures_take_the_printed_values():
-    values = march.figures(WALKING_LOG, march.needed("march_walking_low"))
-    assert values == {"words_correct": 8, "retained_words": 8, "vddp_before_wake_v": 0.0123,
-                      "dout_pd_max_v": 0.0004}
-
-
-def test_combine_adds_words_and_keeps_the_worst_levels():
+def test_combine_adds_words_and_takes_the_power_down_part():
     results = {
-        "march_checkerboard_low": {"words_correct": 8},
-        "march_checkerboard_high": {"words_correct": 7},
-        "march_walking_low": {"words_correct": 8, "retained_words": 8,
-                              "vddp_before_wake_v": 0.02, "dout_pd_max_v": 0.001},
-        "march_walking_high": {"words_correct": 6, "retained_words": 6,
-                               "vddp_before_wake_v": 0.05, "dout_pd_max_v": 0.0005},
+        "march_patterns": {"words_correct": 31},
+        "march_retention": {"words_correct": 16, "retained_words": 16,
+                            "vddp_before_wake_v": 0.02, "dout_pd_max_v": 0.001},
     }
     total = march.combine(results)
-    assert total["words_correct"] == 29
-    assert total["retained_words"] == 14
-    assert total["vddp_before_wake_v"] == 0.05
-    assert total["dout_pd_max_v"] == 0.001
+    assert total == {"words_correct": 47, "retained_words": 16, "vddp_before_wake_v": 0.02,
+                     "dout_pd_max_v": 0.001}
 
 
-def test_combine_worst_level_in_either_order():
-    first = {"words_correct": 1, "retained_words": 1, "vddp_before_wake_v": 0.09, "dout_pd_max_v": 0.3}
-    second = {"words_correct": 1, "retained_words": 1, "vddp_before_wake_v": 0.01, "dout_pd_max_v": 0.6}
-    forward = march.combine({"march_walking_low": first, "march_walking_high": second})
-    backward = march.combine({"march_walking_low": second, "march_walking_high": first})
-    assert forward == backward
-    assert forward["vddp_before_wake_v"] == 0.09 and forward["dout_pd_max_v"] == 0.6
-
-
-def test_missing_figure_fails():
+def test_combine_without_a_power_down_fails():
     with pytest.raises(march.MarchError):
-        march.figures("words_correct = 8\n", march.needed("march_walking_low"))
+        march.combine({"march_patterns": {"words_correct": 32}})
 
 
-def test_garbled_figure_fails():
+def test_combine_with_two_power_downs_fails():
+    part = {"words_correct": 16, "retained_words": 16, "vddp_before_wake_v": 0.0, "dout_pd_max_v": 0.0}
     with pytest.raises(march.MarchError):
-        march.figures("words_correct = eight\n", ["words_correct"])
-
-
-def test_empty_log_fails():
-    with pytest.raises(march.MarchError):
-        march.figures("", ["words_correct"])
+        march.combine({"a": dict(part), "b": dict(part)})
 
 
 def test_aborted_run_fails():
     text = "doAnalyses: TRAN:  Timestep too small; time = 3.7e-09\ntran simulation(s) aborted\n"
     with pytest.raises(march.MarchError):
-        march.check_log(text + "words_correct = 8\n")
+        march.check_log(text)
 
 
-def test_failed_measure_fails():
+def test_failed_measure_or_error_fails():
+    for text in (" meas tran s_0_1 find v(dout1) at=80.000n failed!\n", "Error: no such vector v(x)\n"):
+        with pytest.raises(march.MarchError):
+            march.check_log(text)
+
+
+def test_every_corner_has_a_cell_library():
+    assert set(march.LIBRARIES) == {"tt", "ss", "ff", "sf", "fs"}
+    assert march.LIBRARIES["ss"] == "slow" and march.LIBRARIES["ff"] == "fast"
+
+
+def test_deck_takes_the_corner_library(tmp_path, monkeypatch):
+    (tmp_path / "part.sp").write_text("title\n.include $ROOT/build/sequencer/sequencer_cosim_{library}.spice\n")
+    monkeypatch.setattr(march, "DECKS", tmp_path)
+    text = march.deck_text("part", "head.spice", "net.spice", "slow")
+    assert "sequencer_cosim_slow.spice" in text and "{library}" not in text and "$ROOT" not in text
+    assert text.splitlines()[:3] == ["title", ".include head.spice", ".include net.spice"]
+
+
+def test_missing_deck_or_schedule_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(march, "DECKS", tmp_path)
     with pytest.raises(march.MarchError):
-        march.check_log(" meas tran s_0_1 find v(dout1) at=80.000n failed!\n")
+        march.deck_text("march_patterns", "h", "n", "typ")
+    with pytest.raises(march.MarchError):
+        march.schedule("march_patterns")

@@ -1,0 +1,307 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from measure import macro  # noqa: E402
+from measure.waves import WaveError, Waves, read_waves  # noqa: E402
+
+SUPPLY = 1.2
+PERIOD = 10e-9
+EDGE = 0.05e-9
+NS = 1e-9
+
+
+def step(time, start_level, changes):
+    """A level that ramps to each (time, level) over EDGE."""
+    values = np.full(time.shape, float(start_level))
+    for when, level in changes:
+        before = np.interp(when, time, values)
+        values = np.where(time >= when + EDGE, level, values)
+        inside = (time > when) & (time < when + EDGE)
+        values[inside] = before + (level - before) * (time[inside] - when) / EDGE
+    return values
+
+
+class Bench:
+    """Synthetic macro waveforms: a clock, sixteen outputs, SAE, bitlines, VDDP and sleep."""
+
+    def __init__(self, stop=200 * NS, points=40001):
+        self.time = np.linspace(0.0, stop, points)
+        self.clock_edges = np.arange(5 * NS, stop - PERIOD / 2, PERIOD)
+        self.dout = {bit: [] for bit in range(16)}
+        self.sae = []
+        self.bitlines = {(column, side): [] for column in range(16) for side in ("bl", "blb")}
+        self.vddp = []
+        self.sleep = []
+        self.extra = {}
+
+    def clock(self):
+        changes = []
+        for edge in self.clock_edges:
+            changes += [(edge, SUPPLY), (edge + PERIOD / 2, 0.0)]
+        return step(self.time, 0.0, changes)
+
+    def output(self, edge, word, delays):
+        for bit in range(16):
+            level = SUPPLY if (word >> bit) & 1 else 0.0
+            self.dout[bit].append((edge + delays.get(bit, 1 * NS), level))
+
+    def split(self, edge, word, millivolts, sense_after=1 * NS, columns=range(16)):
+        """Bitlines that part by the given split (positive is the right way) at SAE."""
+        self.sae += [(edge + sense_after, SUPPLY), (edge + PERIOD / 2, 0.0)]
+        for column in columns:
+            right = millivolts * 1e-3
+            one = (word >> column) & 1
+            falling = "blb" if one else "bl"
+            rising = "bl" if one else "blb"
+            # the falling line drops linearly to the split at SAE and holds
+            self.bitlines[(column, falling)] += [(edge, SUPPLY), (edge + sense_after - EDGE, SUPPLY - right)]
+            self.bitlines[(column, rising)] += [(edge, SUPPLY)]
+            self.bitlines[(column, falling)] += [(edge + PERIOD / 2, SUPPLY)]
+
+    def waves(self):
+        vectors = {"v(clk)": self.clock(), "v(xsram.sae)": step(self.time, 0.0, sorted(self.sae))}
+        for bit in range(16):
+            vectors[f"v(dout{bit})"] = step(self.time, 0.0, sorted(self.dout[bit]))
+        for (column, side), changes in self.bitlines.items():
+            vectors[f"v(xsram.xarray.xcol{column}.{side})"] = step(self.time, SUPPLY, sorted(changes))
+        vectors["v(xsram.vddp)"] = step(self.time, SUPPLY, sorted(self.vddp))
+        vectors["v(xsram.sleep)"] = step(self.time, 0.0, sorted(self.sleep))
+        vectors.update(self.extra)
+        return Waves(self.time, vectors)
+
+
+def edge(index):
+    return 5 * NS + index * PERIOD
+
+
+# waves
+
+def test_crossings_interpolate_in_both_directions():
+    waves = Waves([0, 1, 2, 3], {"v(a)": [0, 1, 0, 1]})
+    assert waves.crossings("v(a)", 0.25, 0, 3, +1) == pytest.approx([0.25, 2.25])
+    assert waves.crossings("v(a)", 0.25, 0, 3, -1) == pytest.approx([1.75])
+    assert waves.last_crossing("v(a)", 0.5, 0, 3) == pytest.approx(2.5)
+
+
+def test_integral_and_average_of_a_ramp():
+    waves = Waves([0, 2], {"i(v)": [0, 4]})
+    assert waves.integral("i(v)", 0, 2) == pytest.approx(4.0)
+    assert waves.average("i(v)", 1, 2) == pytest.approx(3.0)
+
+
+def test_time_outside_the_run_fails():
+    waves = Waves([0, 1], {"v(a)": [0, 1]})
+    with pytest.raises(WaveError):
+        waves.at("v(a)", 1.5)
+
+
+def test_missing_vector_fails():
+    with pytest.raises(WaveError):
+        Waves([0, 1], {"v(a)": [0, 1]})["v(b)"]
+
+
+def test_read_waves_round_trip(tmp_path):
+    path = tmp_path / "waves.data"
+    path.write_text(" time v(a) i(vsupply)\n 0 0 -1e-3\n 1e-9 1.2 -2e-3\n 2e-9 0.6 -1e-3\n")
+    waves = read_waves(path)
+    assert waves.at("v(a)", 0.5e-9) == pytest.approx(0.6)
+    assert waves.at("i(vsupply)", 1e-9) == pytest.approx(-2e-3)
+
+
+@pytest.mark.parametrize("text", ["", " time v(a)\n", " time v(a)\n 0 1\n 1 x\n", " v(a) time\n 0 0\n 1 1\n",
+                                  " time v(a)\n 0 0 0\n 1 1 1\n", " time v(a)\n 1 0\n 0 1\n",
+                                  " time v(a)\n 0 nan\n 1 1\n"])
+def test_garbled_waves_fail(tmp_path, text):
+    path = tmp_path / "waves.data"
+    path.write_text(text)
+    with pytest.raises(WaveError):
+        read_waves(path)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(WaveError):
+        read_waves(tmp_path / "none.data")
+
+
+# reads
+
+def test_access_is_clock_to_the_last_bit():
+    bench = Bench()
+    bench.output(edge(1), 0xFFFF, {})
+    bench.output(edge(2), 0x0000, {3: 1.7 * NS, 9: 1.2 * NS})
+    waves = bench.waves()
+    read = macro.Read(edge(2), 0x0000)
+    # the clock crosses half a rail EDGE/2 after its edge, the last bit 1.7 ns plus EDGE/2 after it
+    assert macro.access_time(waves, read, SUPPLY, PERIOD) == pytest.approx(1.7 * NS, abs=2e-12)
+
+
+def test_access_of_a_wrong_word_or_an_untoggled_bit_is_none():
+    bench = Bench()
+    bench.output(edge(1), 0xFFFF, {})
+    bench.output(edge(2), 0x0001, {})
+    waves = bench.waves()
+    assert macro.access_time(waves, macro.Read(edge(2), 0x0000), SUPPLY, PERIOD) is None
+    assert macro.access_time(waves, macro.Read(edge(2), 0x0001), SUPPLY, PERIOD) is None
+
+
+def test_split_is_signed_by_the_stored_bit():
+    bench = Bench()
+    bench.split(edge(1), 0xA5A5, 120)
+    bench.split(edge(3), 0xA5A5, -30)
+    waves = bench.waves()
+    right = macro.signed_split(waves, macro.Read(edge(1), 0xA5A5), SUPPLY, PERIOD)
+    wrong = macro.signed_split(waves, macro.Read(edge(3), 0xA5A5), SUPPLY, PERIOD)
+    assert right == pytest.approx(0.120, abs=2e-3)
+    assert wrong == pytest.approx(-0.030, abs=2e-3)
+
+
+def test_split_takes_the_smallest_column():
+    bench = Bench()
+    bench.split(edge(1), 0x00FF, 200, columns=range(8))
+    bench.split(edge(1) + 0.01 * NS, 0x00FF, 60, columns=range(8, 16))
+    waves = bench.waves()
+    assert macro.signed_split(waves, macro.Read(edge(1), 0x00FF), SUPPLY, PERIOD) == pytest.approx(0.060, abs=3e-3)
+
+
+def test_split_without_sense_enable_is_none():
+    waves = Bench().waves()
+    assert macro.signed_split(waves, macro.Read(edge(1), 0x1234), SUPPLY, PERIOD) is None
+
+
+# trim search
+
+def test_search_takes_the_lowest_code_that_clears():
+    splits = {code: [0.02 + 0.02 * code, 0.03 + 0.02 * code] for code in range(8)}
+    assert macro.trim_search(splits) == 2
+
+
+def test_search_rejects_a_code_with_one_low_read_in_either_order():
+    for pair in ([0.2, 0.04], [0.04, 0.2]):
+        splits = {code: [0.2, 0.2] for code in range(8)}
+        splits[0] = pair
+        assert macro.trim_search(splits) == 1
+
+
+def test_search_rejects_a_wrong_way_or_unmeasured_read():
+    splits = {code: [0.2, 0.2] for code in range(8)}
+    splits[0] = [0.2, -0.3]
+    splits[1] = [None, 0.2]
+    assert macro.trim_search(splits) == 2
+
+
+def test_search_with_no_code_that_clears_takes_the_longest():
+    assert macro.trim_search({code: [0.01] for code in range(8)}) == 7
+
+
+def test_trim_figures_skip_a_code_whose_read_went_the_wrong_way():
+    bench = Bench(stop=220 * NS)
+    words = (0xA5A5, 0x5A5A)
+    reads = [macro.Read(edge(0), words[0])]
+    bench.output(edge(0), words[0], {})
+    index = 1
+    for code in range(8):
+        for word in (words[1], words[0]):
+            millivolts = -20 if code == 0 and word == words[1] else 35 + 20 * code
+            bench.split(edge(index), word, millivolts)
+            bench.output(edge(index), word, {bit: (1.0 + 0.1 * code) * NS for bit in range(16)})
+            reads.append(macro.Read(edge(index), word, word ^ 0xFFFF, code))
+            index += 1
+    figures = macro.trim_figures(bench.waves(), reads, SUPPLY, PERIOD)
+    assert figures["code"] == 1
+    assert figures["split_mv"] == pytest.approx(55, abs=3)
+    assert figures["access_ns"] == pytest.approx(1.1, abs=0.01)
+    assert figures["code0_split_mv"] < 0
+    assert figures["split_code3_mv"] == pytest.approx(95, abs=3)
+
+
+# march and power-down
+
+def retention_bench(vddp_before_wake=0.01, dout_glitch=0.0):
+    bench = Bench(stop=200 * NS)
+    entry, wake = edge(2), edge(8)
+    bench.vddp += [(entry + PERIOD / 2, vddp_before_wake), (wake, SUPPLY)]
+    bench.sleep += [(entry + PERIOD / 2, SUPPLY), (wake, 0.0)]
+    bench.output(edge(1), 0xFFFF, {})
+    bench.output(entry, 0x0000, {0: 0.5 * NS})
+    if dout_glitch:
+        bench.dout[4] += [(entry + 20 * NS, dout_glitch), (entry + 21 * NS, 0.0)]
+    reads = []
+    for index, word in enumerate((0x0001, 0x0002, 0x0004), start=10):
+        bench.output(edge(index), word, {})
+        reads.append(macro.Read(edge(index), word))
+    return bench.waves(), reads, (entry, wake)
+
+
+def test_retained_words_count_after_a_real_power_down():
+    waves, reads, down = retention_bench()
+    figures = macro.march_figures(waves, reads, SUPPLY, PERIOD, down)
+    assert figures["words_correct"] == 3 and figures["retained_words"] == 3
+
+
+def test_no_word_is_retained_when_the_periphery_stayed_on():
+    waves, reads, down = retention_bench(vddp_before_wake=0.5)
+    figures = macro.march_figures(waves, reads, SUPPLY, PERIOD, down)
+    assert figures["words_correct"] == 3 and figures["retained_words"] == 0
+    assert figures["vddp_before_wake_v"] == pytest.approx(0.5, abs=1e-3)
+
+
+def test_no_word_is_retained_when_an_output_rose_in_power_down():
+    waves, reads, down = retention_bench(dout_glitch=0.3)
+    assert macro.march_figures(waves, reads, SUPPLY, PERIOD, down)["retained_words"] == 0
+
+
+def test_wakeup_fails_when_the_periphery_stayed_on():
+    waves, reads, down = retention_bench(vddp_before_wake=0.5)
+    waves.vectors["v(vdd)"] = np.full(waves.time.shape, SUPPLY)
+    waves.vectors["i(vsupply)"] = np.full(waves.time.shape, -1e-3)
+    assert macro.wakeup_figures(waves, reads[0], SUPPLY, PERIOD, down)["wakeup_ns"] == 99.0
+
+
+def test_wakeup_is_sleep_falling_to_the_last_rising_bit():
+    waves, reads, down = retention_bench()
+    waves.vectors["v(vdd)"] = np.full(waves.time.shape, SUPPLY)
+    waves.vectors["i(vsupply)"] = np.full(waves.time.shape, -1e-3)
+    figures = macro.wakeup_figures(waves, reads[0], SUPPLY, PERIOD, down)
+    # sleep falls at the wake edge, and bit 0 of the first read rises 1 ns after edge 10
+    assert figures["wakeup_ns"] == pytest.approx((edge(10) + 1 * NS - edge(8)) / NS, abs=0.01)
+    assert figures["supply_peak_ma"] == pytest.approx(1.0)
+
+
+# energy and leakage
+
+def test_energy_is_charge_times_supply_a_write():
+    time = np.linspace(0, 100 * NS, 1001)
+    cells = {f"v(c{column})": step(time, 0.0, [(35 * NS, SUPPLY), (45 * NS, 0.0)]) for column in range(16)}
+    waves = Waves(time, {"i(vsupply)": np.full(time.shape, -2e-3), **cells})
+    writes = [(30 * NS, 0xFFFF), (40 * NS, 0x0000)]
+    figures = macro.energy_figures(waves, [30 * NS, 50 * NS], writes, list(cells), SUPPLY, PERIOD)
+    # 2 mA for 20 ns at 1.2 V over two writes
+    assert figures["write_pj"] == pytest.approx(24.0)
+    assert figures["writes_landed"] == 2
+
+
+def test_energy_of_a_write_that_did_not_land_fails():
+    time = np.linspace(0, 100 * NS, 1001)
+    cells = {f"v(c{column})": step(time, 0.0, [(35 * NS, SUPPLY), (45 * NS, 0.0)]) for column in range(16)}
+    cells["v(c7)"] = np.zeros(time.shape)
+    waves = Waves(time, {"i(vsupply)": np.full(time.shape, -2e-3), **cells})
+    writes = [(30 * NS, 0xFFFF), (40 * NS, 0x0000)]
+    assert macro.energy_figures(waves, [30 * NS, 50 * NS], writes, list(cells), SUPPLY, PERIOD)["write_pj"] == 99.0
+
+
+def test_leakage_needs_the_periphery_off():
+    time = np.linspace(0, 100 * NS, 101)
+    current = np.full(time.shape, -30e-9)
+    off = Waves(time, {"i(vsupply)": current, "v(xsram.vddp)": np.full(time.shape, 0.002),
+                       "v(xsram.sleep)": np.full(time.shape, SUPPLY)})
+    assert macro.leakage_figures(off, [50 * NS, 100 * NS], SUPPLY)["pd_na"] == pytest.approx(30.0)
+    on = Waves(time, {"i(vsupply)": current, "v(xsram.vddp)": np.full(time.shape, 1.1),
+                      "v(xsram.sleep)": np.full(time.shape, SUPPLY)})
+    with pytest.raises(WaveError):
+        macro.leakage_figures(on, [50 * NS, 100 * NS], SUPPLY)
