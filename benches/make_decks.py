@@ -29,6 +29,9 @@ LEAKAGE_WINDOW_NS = 1000.0
 # over whole cycles, so they run looser than the global tolerances; the trapezoidal rule
 # took a fifth less CPU than gear on the whole macro and reads the same words
 OPTIONS = ".option reltol=1e-3 abstol=1e-9 vntol=1e-4 method=trap"
+# a 1 ns step limit let the march at ss step 310 ps into the wake-up and stop there under every
+# integration method tried
+MAX_STEP_NS = 0.5
 # the leakage figure is tens of nA, so that deck keeps the default current tolerance; it runs
 # on gear, because the trapezoidal rule rings by tens of uA from step to step in the block meters
 LEAKAGE_OPTIONS = ".option reltol=1e-3 method=gear"
@@ -91,7 +94,7 @@ class Deck:
             # bridges have explicit edges, so the analog part keeps the default truncation tolerance
             lines.append("set xtrtol=7")
         stop = host.stop_ns() if stop_ns is None else stop_ns
-        lines += ["save " + " ".join(saves), f"tran 1n {stop:.1f}n",
+        lines += ["save " + " ".join(saves), f"tran {MAX_STEP_NS}n {stop:.1f}n",
                   "wrdata waves.data " + " ".join(saves), ".endc", ".end"]
         return "\n".join(lines) + "\n"
 
@@ -118,7 +121,6 @@ def march_patterns():
             deck.host.write(row, pattern(row))
         for row in range(ROWS):
             deck.read(row, pattern(row))
-    deck.host.idle(1)
     return deck, ["v(clk)"] + douts()
 
 
@@ -133,26 +135,29 @@ def march_retention():
     deck.host.idle(2)
     for row in range(ROWS):
         deck.read(row, walking_one(row))
-    deck.host.idle(1)
     return deck, ["v(clk)", "v(xsram.vddp)"] + douts()
 
 
 def trim():
-    """Rows holding inverse words read in turn at every code, on the whole macro."""
+    """Rows holding inverse words read in turn, one read a code from the longest delay down, on the whole macro.
+
+    Each read follows a read at a longer code, which reads right, so every DOUT bit toggles and the
+    read's access covers both directions.
+    """
     deck = Deck("trim search, whole macro with the sequencer on transistors", "gates", checkerboard,
-                st.Host(trim=0))
+                st.Host(trim=7))
     first, second = TRIM_ROWS
     words = {first: TRIM_WORD, second: TRIM_WORD ^ MASK}
     power_up(deck.host)
     deck.host.write(first, words[first])
     deck.host.write(second, words[second])
     deck.read(first, words[first])
-    for code in range(8):
+    rows = (second, first)
+    for index, code in enumerate(reversed(range(8))):
+        row = rows[index % 2]
         # the code moves in the low phase of the read before, after that read has ended
-        deck.read(second, words[second], words[first], code, trim=code)
-        deck.read(first, words[first], words[second], code, trim=code)
-    deck.host.idle(1, trim=7)
-    return deck, ["v(clk)", "v(xsram.sae)"] + douts() + bitlines()
+        deck.read(row, words[row], words[rows[(index + 1) % 2]], code, trim=code)
+    return deck, ["v(clk)", "v(xsram.rwl_en_d)", "v(xsram.sae)"] + douts() + bitlines()
 
 
 def wakeup():
@@ -163,7 +168,6 @@ def wakeup():
     deck.power_down = power_down(deck.host)
     deck.host.idle(2)
     deck.read(WAKE_ROW, WAKE_WORD)
-    deck.host.idle(1)
     return deck, ["v(clk)", "v(xsram.vddp)", "v(xsram.sleep)", "v(vdd)", "i(vsupply)"] + douts()
 
 
@@ -181,8 +185,8 @@ class MeteredDeck(Deck):
         return "\n".join(lines)
 
 
-def block_meters():
-    """Each block group's meters, and the meters whose charge it passes on.
+def block_meters(rails=("VDDP", "VDD")):
+    """Each block group's meters on the given rails, and the meters whose charge it passes on.
 
     The header feeds VDDP, so its own share is what enters it less what the periphery draws.
     """
@@ -191,8 +195,10 @@ def block_meters():
 
     blocks = {}
     for group, supplies in METERED_GROUPS.values():
-        meters = [f"i(v.xsram.vmeter_{supply.lower()}_{group})" for supply in supplies]
-        blocks.setdefault(group, {"in": [], "out": []})["in"] += meters
+        meters = [f"i(v.xsram.vmeter_{supply.lower()}_{group})" for supply in supplies if supply in rails]
+        block = blocks.setdefault(group, {"in": [], "out": []})
+        # cells of one group share its rails, so each meter is counted once
+        block["in"] += [meter for meter in meters if meter not in block["in"]]
     blocks["header"]["out"] = [meter for block in blocks.values() for meter in block["in"]
                                if "vmeter_vddp_" in meter]
     return blocks
@@ -226,7 +232,9 @@ def leakage():
     entry = deck.host.cycle(pd=1)
     deck.host.cycle(pd=1, clock=False)
     stop = entry + LEAKAGE_SETTLE_NS + LEAKAGE_WINDOW_NS
-    blocks = block_meters()
+    # in power-down the periphery's own nodes drain into VDDP, which is no supply current, so each
+    # block counts its VDD pins alone and the header what it lets into VDDP
+    blocks = block_meters(rails=("VDD",))
     deck.extra = dict(entry_ns=entry, window_ns=[stop - LEAKAGE_WINDOW_NS, stop], blocks=blocks)
     meters = sorted({meter for block in blocks.values() for meter in block["in"]})
     # the run goes on past the window, because its last point can land a rounding short of the stop

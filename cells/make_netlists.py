@@ -86,7 +86,9 @@ def top():
     body = [wrap([".subckt ebepacketsram"] + TOP_PORTS)]
     body += periphery(wwl, rwl)
     # the bitline hold follows sleep and the output isolation follows clamp
-    body.append(wrap(["Xarray"] + bus("DIN", COLUMNS) + bus("DOUT", COLUMNS)
+    for bit in range(COLUMNS):
+        body.append(f"Xdin{bit} DIN{bit} din_held{bit} VDDP VDD VSS din_buffer")
+    body.append(wrap(["Xarray"] + bus("din_held", COLUMNS) + bus("DOUT", COLUMNS)
                      + ["clk_col we_col pre_n_col sleep sae clamp"]
                      + wwl + rwl + ["VDDP VDD VSS array"]))
     body.append(f"Cwire_vddp VDDP VSS {VDDP_WIRE_FF}f")
@@ -100,6 +102,7 @@ METERED_GROUPS = {
     "bitcell": ("cells", ("VDD",)),
     "precharge": ("precharge", ("VDDP", "VDD")),
     "write_driver": ("drivers", ("VDDP", "VDD")),
+    "din_buffer": ("drivers", ("VDDP", "VDD")),
     "sense_amp": ("sense", ("VDDP", "VDD")),
     "sequencer": ("sequencer", ("VDD",)),
     "row_decoder": ("decoder", ("VDDP", "VDD")),
@@ -155,7 +158,7 @@ def metered():
             elif words[-1] == child:
                 words = shared_rails(words[:-1], column_rails) + [f"{child}_metered"]
                 if level == "ebepacketsram":
-                    top_rails += column_rails
+                    top_rails += [rail for rail in column_rails if rail not in top_rails]
             body.append(wrap(words))
         ports = head[2:] if level == "ebepacketsram" else shared_rails(head[2:], column_rails)
         if level == "ebepacketsram":

@@ -38,6 +38,18 @@ XMpo Y y1 VDDP VDD sg13_lv_pmos w=8.0u l=0.13u ng=4 as=1.16p ad=1.16p ps=12.6u p
 XMno Y y1 VSS  VSS sg13_lv_nmos w=4.0u l=0.13u ng=2 as=0.58p ad=0.58p ps=6.58u pd=6.58u
 .ends decoder_or2
 
+.subckt decoder_or3 A B C Y VDDP VDD VSS
+* precharge control, PRE_N itself for an early off and its predecode copy for a late on
+XMp1 x1 A VDDP VDD sg13_lv_pmos w=1.8u l=0.13u as=0.522p ad=0.522p ps=4.18u pd=4.18u
+XMp2 x2 B x1   VDD sg13_lv_pmos w=1.8u l=0.13u as=0.522p ad=0.522p ps=4.18u pd=4.18u
+XMp3 y1 C x2   VDD sg13_lv_pmos w=1.8u l=0.13u as=0.522p ad=0.522p ps=4.18u pd=4.18u
+XMn1 y1 A VSS  VSS sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMn2 y1 B VSS  VSS sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMn3 y1 C VSS  VSS sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMpo Y y1 VDDP VDD sg13_lv_pmos w=8.0u l=0.13u ng=4 as=1.16p ad=1.16p ps=12.6u pd=12.6u
+XMno Y y1 VSS  VSS sg13_lv_nmos w=4.0u l=0.13u ng=2 as=0.58p ad=0.58p ps=6.58u pd=6.58u
+.ends decoder_or3
+
 .subckt row_decoder A0 A1 A2 A3 RWL_EN WWL_EN WE PRE_N CLK CLAMP
 + RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
 + WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
@@ -76,7 +88,6 @@ Xpb3 pb3_n pb3 VDDP VDD VSS decoder_line
 * enables through the predecode copy
 Xrwl_en RWL_EN RWL_EN_D VDDP VDD VSS decoder_enable
 Xwwl_en WWL_EN wwl_en_d VDDP VDD VSS decoder_enable
-Xwe     WE     we_d     VDDP VDD VSS decoder_enable
 Xpre_n  PRE_N  pre_n_d  VDDP VDD VSS decoder_enable
 
 * row drivers
@@ -105,10 +116,19 @@ XMrep_load2 VSS wwl_replica VSS VSS sg13_lv_nmos w=4.8u l=0.13u ng=4 as=0.696p a
 Cwire_replica wwl_replica VSS 10f
 
 * column controls
-Xwe_col  we_d    wwl_replica WE_COL    VDDP VDD VSS decoder_or2
-Xpre_col pre_n_d wwl_replica PRE_N_COL VDDP VDD VSS decoder_or2
+* precharge off, drivers on, then the word line, so a write never pulls against the precharge and
+* the bitline is low when the cell opens; the precharge returns two gates after the drivers let go
+Xwe1 WE   we_n VDDP VDD VSS decoder_inv
+Xwe2 we_n we_d VDDP VDD VSS decoder_inv
+Xwe_col  we_d wwl_replica WE_COL VDDP VDD VSS decoder_or2
+Xrep1 wwl_replica   wwl_replica_n    VDDP VDD VSS decoder_inv
+Xrep2 wwl_replica_n wwl_replica_late VDDP VDD VSS decoder_inv
+Xpre_col PRE_N pre_n_d wwl_replica_late PRE_N_COL VDDP VDD VSS decoder_or3
 
 * clock to the data latches
-Xclk1 CLK   clk_n   VDDP VDD VSS decoder_inv
-Xclk2 clk_n CLK_COL VDDP VDD VSS decoder_line
+* kept fast, because the latches must close before DIN moves one host flip-flop delay after the edge
+XMclk_in_p clk_n CLK VDDP VDD sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XMclk_in_n clk_n CLK VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XMclk_out_p CLK_COL clk_n VDDP VDD sg13_lv_pmos w=8u l=0.13u ng=4 as=1.16p ad=1.16p ps=12.6u pd=12.6u
+XMclk_out_n CLK_COL clk_n VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=0.58p ad=0.58p ps=6.58u pd=6.58u
 .ends row_decoder

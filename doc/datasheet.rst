@@ -55,19 +55,27 @@ Operation
 An access is accepted at a rising edge of CLK where EN is high, PD is low and RDY was already high.
 A read must complete within the high phase of CLK: the falling edge ends the word-line pulse,
 resets the sense amplifiers and starts the precharge, and DOUT holds the word until the next read.
-DIN and ADDR need only a hold of one kit flip-flop delay after the edge, because the column data
-latches close at the rising edge and stay closed until the write has ended.
+DIN must hold for 0.3 ns after the rising edge of CLK at the pins. The column data latches close
+about 0.47 ns after the edge at the slow corner, and DIN reaches them through a delay of about
+0.24 ns. Note that a kit flip-flop driving DIN directly can change its output 0.24 ns after the
+edge at the slow corner, so a host that does this needs a delay cell on each DIN. ADDR, EN, WE and
+PD are sampled by the sequencer's flip-flops and need only their hold time.
 
 The rising edge that samples PD high clamps every word line and isolates DOUT, and the falling edge
 of the same cycle switches the periphery rail VDDP off and discharges it. No further clock edge is
 needed. The array stays on VDD and keeps its data. The edge that samples PD low opens the trickle
 header, the next edge opens the main header and raises RDY, and the edge after that serves the
-first access, so the first read data come about two cycles plus one read access after the
-wake-up starts. A reset, in power-down or not, leaves the macro in the power-down state, and it
+first access, so the first read data come two cycles plus one read access after the wake-up
+starts. The wake-up limit of 25 ns therefore holds for clock periods of up to about 11 ns (about
+90 MHz and faster). A reset, in power-down or not, leaves the macro in the power-down state, and it
 leaves it through the same wake-up.
 
-In simulation the trimmed code is the lowest code whose bitline split at sense enable reaches
-50 mV at that corner. On the tester it is the lowest code that reads the pattern at 1.08 V, plus one.
+The sense-enable delay starts when the decoder's enable reaches the word-line gates. Three copies
+of the cell's read stack discharge a small ramp, so the delay follows the cell's read current over
+process, supply and temperature, and TRIM adds load to the ramp in equal steps, about 7% of the
+delay each. In simulation the trimmed code is the lowest code whose bitline split at sense enable
+reaches 50 mV at that corner. On the tester it is the lowest code that reads the pattern at
+1.08 V, plus one. TRIM is static and may change only while the macro is idle.
 
 Characterisation
 ----------------

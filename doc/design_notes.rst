@@ -25,16 +25,30 @@ Sense amplifier output path
    DOUT came 0.37 ns after the decision at tt through an inverter pair on the latch node. DOUT is
    now one inverter on the complementary node, with a wider ISO PMOS and latch stack.
 
-Delay-line bias kick
-   A START switch above the starving legs kicked the bias node by 70 mV, stalled the ramp for
-   about 0.4 ns and squeezed the trim range to 1.26 times. A switch on the drain side shared 0.35 V
-   of charge into the ramp instead. The legs now always feed the ramp, and an NMOS holds the ramp
-   low while START is low. This costs about 10 uA in the low phase on top of the replica leg.
+Trim code 0 at every corner
+   The first delay line started with the sequencer's sense enable and starved a ramp from a
+   mirrored replica current of about 11 uA, so its replica covered the decoder and the word line as
+   well as the bitline. At ss codes 0 to 7 gave splits of 871 to 1060 mV and the search took code 0
+   everywhere, with SAE more than a nanosecond after the split was ready. The line now starts from
+   the decoder's enable copy, where the word-line gates see it, and three copies of the cell's read
+   stack discharge a small ramp, so only the bitline's own development is left to the replica. Its
+   earlier bias kick and diode problems went with the mirror.
 
-Replica current set by its diode
-   A 0.5u/0.5u PMOS diode, not the read stack, set the replica current, with the bias at 0.15 V.
-   The diode is four 0.5u/0.3u devices, and the leg is eight minimum read devices in series with a
-   0.18u footer, which keeps it near 10% of the cell read current at every corner.
+SAE ahead of the split on the drawn column
+   With the extracted bitlines (about 18 fF of wiring each) and a word line loaded by the wiring
+   across sixteen drawn columns, the new line fired before the bitlines had moved: code 0 gave a
+   split of -10 mV at tt and ff in whole-macro trim runs. A fixed ramp load of 5.4 um by 0.5 um put
+   code 0 at 43 mV at ss and code 3 at 159 mV or more at every corner. A first 7 um load overshot to
+   91 mV at ss, because the switched trim loads count for less than a load on the ramp itself.
+
+Write data latched a cycle early at ss
+   In whole-macro runs at ss every write stored the next cycle's word. CLK_COL reached the column
+   310 ps after CLK through a minimum inverter and a 2 um line driver into about 70 fF, and the
+   latch's NOR and inverter took another 340 ps, so DIN, moved by the host 0.3 ns after the edge,
+   was still let in. The clock to the latches now comes through a 2 um and an 8 um inverter (latch
+   shut 0.47 ns after CLK at ss), and every DIN passes six minimum inverters first (about 0.24 ns at
+   ss). Long-channel inverters were tried first and dropped, because they speed up in the cold
+   while the clock path does not.
 
 Icarus reset at time zero
    With RST_N low from the first instant, no flip-flop saw a reset edge and every sequencer output
@@ -58,28 +72,45 @@ Supply level in ngspice control blocks
    the write bench measured nothing. Decks take the level through ``.csparam supply={vdd}``.
 
 XSPICE truncation tolerance
-   A four-access march (``make_decks.py --short``, signoff sim at tt) took 6.9 CPU minutes, and the full march was heading for two hours a
+   A four-access march took 6.9 CPU minutes at tt and the full march was heading for two hours a
    corner. ngspice cuts trtol from 7 to 1 for the whole circuit once an XSPICE device is present,
    which is what the d_cosim sequencer brings. The march decks set ``xtrtol=7`` in their control
-   block, which halved the run time (3.6 CPU minutes for the same four accesses, the same words).
+   block, which halved the run time and read the same words.
 
 March length
-   Even then one access of the whole macro costs about 30 CPU seconds, and the march has about a
-   hundred. It runs as six parts (each pattern on each half of the rows), every part a whole macro
-   from its own reset, side by side. CI runs it at tt. The other corners run with
-   ``make march CORNER=ss MARCH_ALL_CORNERS=1`` and stay on the pending list until they have.
+   A whole-macro access costs about 15 CPU seconds at tt even with the solver options below. The
+   march is two parts that each start from their own reset: checkerboard and its inverse (69
+   cycles), and walking ones over power-down (45 cycles). The earlier six parts repeated the reset
+   and the wake-up in each and took 156 cycles.
 
 A failed sample read as a correct word
    With the transient aborted by "timestep too small", every DOUT sample failed to measure, and a
    word check that cleared a flag on a wrong bit left it set, so the words still counted as read.
-   Words are now counted up bit by bit, and a sample that did not measure counts as wrong. A
-   trapezoidal-rule trial that aborted this way is where it showed.
+   The figures of the whole-macro decks are now taken in Python from the waves that the deck
+   writes, and a missing vector, a time outside the run or a garbled file stops the bench.
 
-Package node at ss
-   The trim and wakeup decks stopped at ss with "timestep too small, trouble with node supply_l",
-   the node between the package resistance and inductance, which had no capacitance at all. The
-   package model carries 0.5 pF of pin capacitance there, far too little to act as decoupling,
-   and every corner runs through.
+Start of the whole macro at sf
+   The march and the wakeup deck stopped with "timestep too small" about 1 ns after t=0 at sf. The
+   operating point had VDDP and all 32 bitlines at VDD, because the d_cosim outputs take their reset
+   values only after t=0, and reset then discharged them all at once. With the supply ramped from
+   0 V and RST_N low, all 256 cells rose balanced at their metastable point, since corner runs carry
+   no mismatch, and resolved together 2 ns later with the same stop. The supply now ramps as an
+   S-curve in 20 pieces over 4 ns, whose corners keep the time step short while the array settles,
+   and a 50 mV charge on one storage node of every cell sets its power-up state.
+
+Package node under the trapezoidal rule
+   The trapezoidal rule cut the march's CPU time by a fifth against gear, but stopped with "trouble
+   with node supply_l", between the package resistance and inductance, at ss and ff in trim runs,
+   with and without the 0.5 pF pin capacitance that had been put there. The rule does not damp the
+   fast modes of that node. The decks use ``method=trap xmu=0.45``, which damps them, and KLU, which
+   saved another 12%. The pin capacitance is gone, because the macro's own 10 pF decoupling sits at
+   the pin.
+
+Package ring
+   With the package's 1 nH on the macro's own decoupling, every current step rang at about 1.6 GHz
+   and the time step followed the ring through idle stretches of the march. The 10 pF MIM
+   decoupling sits behind a 10 ohm poly resistor, near sqrt(L/C), which damps the ring within a
+   cycle (17% less CPU in a short march at tt than undamped).
 
 Threads in the margin extraction
    numpy's OpenBLAS started worker threads on every core for the curve post-processing, 0.75 CPU
@@ -91,6 +122,55 @@ Control-language traps in the offset bench
    after a ``tran`` vanish with its plot, so the bisection variables are declared before the first
    analysis. A clean 0 can read -3 uV, so the level check takes ``abs()``.
 
+Offset bench on ideal bitlines
+   The offset bench held the bitlines through 1 kohm to ideal sources with 45 fF each, which soaked
+   up the latch's kickback and hid the drawn bitlines. The bench now precharges each bitline through
+   a real precharge from its own level, one of them lowered by the split, with the column's sixteen
+   idle cells and its write driver on the lines, and releases the precharge before SAE. Each trial
+   moves the two sources with ``alter``, because ``alterparam`` needs a ``reset`` that reloaded the
+   whole circuit and the kit's models, about 1 s a trial.
+
 Output step of the transient
    A 10 ps print step also capped the internal step at 10 ps and doubled the run time of the whole
-   macro. Whole-macro decks print at 0.1 ns and let the step control choose.
+   macro. Whole-macro decks print at 1 ns and let the step control choose.
+
+Layout
+------
+
+Device cells replaced in the column
+   The column failed DRC with hundreds of contact and poly errors while every leaf was clean.
+   Magic's generator names each device cell with a short hash that can repeat across parameter sets,
+   and when the column read all leaves together one leaf's device replaced another's. Each parameter
+   set now gets a cell named after its leaf.
+
+Labels without metal
+   LVS reported that the port DIN had no label on a drawn shape of the top cell. Magic drops a label
+   from the GDS when the cell that holds it has no metal under it. A small square of the label's
+   metal is painted under each label.
+
+Area 40,000 times too large
+   With ``units microns`` the abutment box is read in microns, so values given in internal units
+   were scaled 200 times each way and the bitcell read 565,110 um2. The box is given in microns.
+
+Shared contacts out of step
+   Contact spacing (Cnt.b) and poly-to-active (Gat.d) errors appeared where a wide and a narrow
+   device share a contact, because Magic cuts each device's contacts on its own grid, and the narrow
+   gate's end came within 0.04 um of the wide device's diffusion. The wide device takes the narrow
+   one's contact coverage, with a 0.285 um contact-to-gate pitch, or the diffusion is broken.
+
+Implant sliver between mirrored cells
+   A pSD sliver narrower than pSD.a (0.175 um) formed at every shared VDD boundary, where the
+   implants of two mirrored cells met beside a short well tie. The well tie spans the whole cell.
+
+Poly notches and small pads
+   A 0.13 um stem joining a wider gate to a 0.3 um contact pad left Gat.b notches. Stems are as wide
+   as the gate, up to 0.3 um. Isolated via and poly-contact pads were enlarged to meet M1.d and M2.d.
+
+Word-line driver drawn for the write row
+   The column's write row read "met on the schematic" and failed, because its bench drives row 0
+   through a word-line driver, and a configuration of kind analog wants every cell of the bench
+   drawn. The word-line driver is drawn as a sixth leaf.
+
+An unreadable GDS
+   One column build wrote a GDS that KLayout could not read ("STRNAME record expected"); eleven
+   rebuilds did not repeat it. The make rule reads every GDS back and fails the build on a bad one.

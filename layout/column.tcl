@@ -90,7 +90,9 @@ foreach {net x} $strap_x {
     label_on m4 $net $x 1.0
 }
 
+# save the column alone, because writing every cell would rewrite the leaves' own files on the
+# column's grid and spoil the next column-only build
 select top cell
-writeall force
+save column
 gds write column.gds
 quit -noprompt

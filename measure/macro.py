@@ -10,6 +10,7 @@ DOUT_LOW_SHARE = 0.1
 # outputs settle low this long after the power-down entry edge
 ISOLATION_SETTLE_S = 2e-9
 SPLIT_NEEDED_V = 0.05
+START = "v(xsram.rwl_en_d)"
 TRIM_CODES = 8
 # the block groups must add up to the supply's figure within this share
 BLOCK_SUM_TOLERANCE = 0.03
@@ -143,6 +144,29 @@ def worst_access(values):
     return max(measured) if measured else None
 
 
+def sense_delay(waves, read, supply, period):
+    """START (the decoder's enable) to SAE, both at 50%, in seconds."""
+    start = waves.first_crossing(START, supply / 2, read.edge, read.edge + period / 2, +1)
+    sense = waves.first_crossing("v(xsram.sae)", supply / 2, read.edge, read.edge + period / 2, +1)
+    if start is None or sense is None:
+        raise WaveError(f"no START or SAE edge in the read at {read.edge * 1e9:.3f} ns")
+    return sense - start
+
+
+def trim_steps(waves, reads, supply, period):
+    """The START-to-SAE delay of each code, averaged over its reads, and the largest step as a share of it."""
+    delays = {}
+    for read in reads:
+        delays.setdefault(read.code, []).append(sense_delay(waves, read, supply, period))
+    mean = {code: sum(values) / len(values) for code, values in delays.items()}
+    codes = sorted(mean)
+    steps = [(mean[high] - mean[low]) / mean[low] for low, high in zip(codes, codes[1:])]
+    figures = {f"code{code}_sense_delay_ns": mean[code] * 1e9 for code in codes}
+    figures["step_max_pct"] = max(steps) * 100
+    figures["step_min_pct"] = min(steps) * 100
+    return figures
+
+
 def trim_figures(waves, reads, supply, period):
     splits, accesses = {}, {}
     # a read with no code only sets up the data that the first search read follows
@@ -159,6 +183,7 @@ def trim_figures(waves, reads, supply, period):
 
     code = trim_search(splits)
     figures = {"code": code}
+    figures.update(trim_steps(waves, [read for read in reads if read.code is not None], supply, period))
     for each in range(TRIM_CODES):
         access = worst_access(accesses[each])
         # a code none of whose reads was right has no access time

@@ -186,6 +186,19 @@ def test_metered_groups_name_no_missing_supply():
         make_netlists.METERED_GROUPS = original
 
 
+def test_cells_that_share_a_group_share_its_meters():
+    original = make_netlists.METERED_GROUPS
+    make_netlists.METERED_GROUPS = dict(original, decap=("header", ("VDD",)))
+    try:
+        netlist = make_netlists.metered()
+        blocks = make_decks.block_meters()
+    finally:
+        make_netlists.METERED_GROUPS = original
+    assert len(re.findall(r"^Vmeter_vdd_header ", netlist, re.M)) == 1
+    assert blocks["header"]["in"] == ["i(v.xsram.vmeter_vdd_header)"]
+    assert "decap" not in blocks
+
+
 def test_every_meter_belongs_to_one_block_and_the_header_passes_on_vddp():
     netlist = make_netlists.metered()
     names = {f"i(v.xsram.{name.lower()})" for name in re.findall(r"^(Vmeter_\S+)", netlist, re.M)}

@@ -35,6 +35,7 @@ class Bench:
         self.clock_edges = np.arange(5 * NS, stop - PERIOD / 2, PERIOD)
         self.dout = {bit: [] for bit in range(16)}
         self.sae = []
+        self.start = []
         self.bitlines = {(column, side): [] for column in range(16) for side in ("bl", "blb")}
         self.vddp = []
         self.sleep = []
@@ -54,6 +55,7 @@ class Bench:
     def split(self, edge, word, millivolts, sense_after=1 * NS, columns=range(16)):
         """Bitlines that part by the given split (positive is the right way) at SAE."""
         self.sae += [(edge + sense_after, SUPPLY), (edge + PERIOD / 2, 0.0)]
+        self.start += [(edge + 0.5 * NS, SUPPLY), (edge + PERIOD / 2 - 0.1 * NS, 0.0)]
         for column in columns:
             right = millivolts * 1e-3
             one = (word >> column) & 1
@@ -65,7 +67,8 @@ class Bench:
             self.bitlines[(column, falling)] += [(edge + PERIOD / 2, SUPPLY)]
 
     def waves(self):
-        vectors = {"v(clk)": self.clock(), "v(xsram.sae)": step(self.time, 0.0, sorted(self.sae))}
+        vectors = {"v(clk)": self.clock(), "v(xsram.sae)": step(self.time, 0.0, sorted(self.sae)),
+                   "v(xsram.rwl_en_d)": step(self.time, 0.0, sorted(self.start))}
         for bit in range(16):
             vectors[f"v(dout{bit})"] = step(self.time, 0.0, sorted(self.dout[bit]))
         for (column, side), changes in self.bitlines.items():
@@ -218,6 +221,22 @@ def test_trim_figures_skip_a_code_whose_read_went_the_wrong_way():
     assert figures["access_ns"] == pytest.approx(1.1, abs=0.01)
     assert figures["code0_split_mv"] < 0
     assert figures["split_code3_mv"] == pytest.approx(95, abs=3)
+
+
+def test_trim_steps_are_shares_of_the_sense_delay():
+    bench = Bench(stop=220 * NS)
+    reads = []
+    for code in range(8):
+        for index, word in enumerate((0xA5A5, 0x5A5A)):
+            at = edge(1 + 2 * code + index)
+            bench.split(at, word, 100, sense_after=(1.0 + 0.05 * code) * NS)
+            reads.append(macro.Read(at, word, word ^ 0xFFFF, code))
+    figures = macro.trim_steps(bench.waves(), reads, SUPPLY, PERIOD)
+    # START at 0.5 ns, SAE at 1.0 ns plus 50 ps a code, so the first step is a tenth
+    assert figures["code0_sense_delay_ns"] == pytest.approx(0.5, abs=0.01)
+    assert figures["code7_sense_delay_ns"] == pytest.approx(0.85, abs=0.01)
+    assert figures["step_max_pct"] == pytest.approx(10.0, abs=0.5)
+    assert figures["step_min_pct"] == pytest.approx(0.05 / 0.8 * 100, abs=0.5)
 
 
 # march and power-down
