@@ -8,7 +8,7 @@ SIGNOFF := signoff
 NETLISTS := cells/column.spice cells/array.spice cells/ebepacketsram.spice cells/ebepacketsram_metered.spice
 DECKS := $(addprefix build/benches/,march_patterns.sp march_retention.sp trim.sp wakeup.sp energy.sp leakage.sp)
 
-.PHONY: all views netlists decks test pytest signoff march clean
+.PHONY: all views netlists decks test pytest signoff march crossings clean
 
 all: views
 	@for bench in write trim; do \
@@ -44,6 +44,16 @@ signoff:
 
 march: views
 	$(SIGNOFF) sim $(CONFIG) march --corner $(CORNER) --out build/make/march
+
+# each block's shortest bench at the crossings of the specification's ranges, outside CI
+CROSSING_CORNERS := ss_cold ff_hot_low tt_wcs tt_bcs
+CROSSING_BENCHES := cell_margins write sense_offset trim wakeup
+crossings: views
+	@for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do \
+	  $(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner --out build/crossings/$$bench-$$corner \
+	    > build/crossings-$$bench-$$corner.log 2>&1; \
+	  echo "== $$bench at $$corner"; grep -E "^row |^$$bench " build/crossings-$$bench-$$corner.log; \
+	done; done
 
 clean:
 	rm -rf build

@@ -26,15 +26,17 @@ LEAKAGE_SETTLE_NS = 2000.0
 LEAKAGE_WINDOW_NS = 1000.0
 
 # every figure of these decks is a logic level, a split of tens of mV, a delay or a charge
-# over whole cycles, so they run looser than the global tolerances; the trapezoidal rule
-# took a fifth less CPU than gear on the whole macro and reads the same words
-OPTIONS = ".option reltol=1e-3 abstol=1e-9 vntol=1e-4 method=trap"
-# a 1 ns step limit let the march at ss step 310 ps into the wake-up and stop there under every
-# integration method tried
-MAX_STEP_NS = 0.5
+# over whole cycles, so they run looser than the global tolerances. The damped trapezoidal
+# rule and KLU took a quarter less CPU than gear on the whole macro and read the same words;
+# undamped, the rule stopped on a time step at the supply node at ss and ff.
+OPTIONS = ".option reltol=1e-3 abstol=1e-8 vntol=1e-3 method=trap xmu=0.45 klu"
+# at the wake-up all of VDDP's gates snap from half the rising rail to theirs at once; a 1 ns step
+# limit stopped the march there at ss and 0.5 ns at sf, under every integration method tried
+MAX_STEP_NS = 0.25
 # the leakage figure is tens of nA, so that deck keeps the default current tolerance; it runs
 # on gear, because the trapezoidal rule rings by tens of uA from step to step in the block meters
 LEAKAGE_OPTIONS = ".option reltol=1e-3 method=gear"
+LEAKAGE_MAX_STEP_NS = 5
 
 
 def checkerboard(row):
@@ -75,6 +77,7 @@ class Deck:
         self.reads = []
         self.power_down = None
         self.extra = {}
+        self.max_step = MAX_STEP_NS
 
     def read(self, row, word, previous=None, code=None, **fields):
         edge = self.host.read(row, **fields)
@@ -94,7 +97,9 @@ class Deck:
             # bridges have explicit edges, so the analog part keeps the default truncation tolerance
             lines.append("set xtrtol=7")
         stop = host.stop_ns() if stop_ns is None else stop_ns
-        lines += ["save " + " ".join(saves), f"tran {MAX_STEP_NS}n {stop:.1f}n",
+        # start from the discharged state: with the supply at 0 V and the host pins already up,
+        # the operating point did not converge within minutes at ss and -40 C
+        lines += ["save " + " ".join(saves), f"tran {self.max_step}n {stop:.1f}n uic",
                   "wrdata waves.data " + " ".join(saves), ".endc", ".end"]
         return "\n".join(lines) + "\n"
 
@@ -235,6 +240,8 @@ def leakage():
     # in power-down the periphery's own nodes drain into VDDP, which is no supply current, so each
     # block counts its VDD pins alone and the header what it lets into VDDP
     blocks = block_meters(rails=("VDD",))
+    # nothing moves fast once VDDP is off, so the long settling may take long steps
+    deck.max_step = LEAKAGE_MAX_STEP_NS
     deck.extra = dict(entry_ns=entry, window_ns=[stop - LEAKAGE_WINDOW_NS, stop], blocks=blocks)
     meters = sorted({meter for block in blocks.values() for meter in block["in"]})
     # the run goes on past the window, because its last point can land a rounding short of the stop

@@ -39,7 +39,7 @@ XMno Y y1 VSS  VSS sg13_lv_nmos w=4.0u l=0.13u ng=2 as=0.58p ad=0.58p ps=6.58u p
 .ends decoder_or2
 
 .subckt decoder_or3 A B C Y VDDP VDD VSS
-* precharge control, PRE_N itself for an early off and its predecode copy for a late on
+* precharge control, WE itself for an early off in a write and the PRE_N copy for a late on
 XMp1 x1 A VDDP VDD sg13_lv_pmos w=1.8u l=0.13u as=0.522p ad=0.522p ps=4.18u pd=4.18u
 XMp2 x2 B x1   VDD sg13_lv_pmos w=1.8u l=0.13u as=0.522p ad=0.522p ps=4.18u pd=4.18u
 XMp3 y1 C x2   VDD sg13_lv_pmos w=1.8u l=0.13u as=0.522p ad=0.522p ps=4.18u pd=4.18u
@@ -123,7 +123,7 @@ Xwe2 we_n we_d VDDP VDD VSS decoder_inv
 Xwe_col  we_d wwl_replica WE_COL VDDP VDD VSS decoder_or2
 Xrep1 wwl_replica   wwl_replica_n    VDDP VDD VSS decoder_inv
 Xrep2 wwl_replica_n wwl_replica_late VDDP VDD VSS decoder_inv
-Xpre_col PRE_N pre_n_d wwl_replica_late PRE_N_COL VDDP VDD VSS decoder_or3
+Xpre_col WE pre_n_d wwl_replica_late PRE_N_COL VDDP VDD VSS decoder_or3
 
 * clock to the data latches
 * kept fast, because the latches must close before DIN moves one host flip-flop delay after the edge

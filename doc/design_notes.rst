@@ -50,6 +50,16 @@ Write data latched a cycle early at ss
    ss). Long-channel inverters were tried first and dropped, because they speed up in the cold
    while the clock path does not.
 
+Sense amplifier offset from its layout
+   The first drawn sense amplifier read -39 mV of offset at tt with no mismatch, against +5 mV for
+   its schematic on the same extracted bitlines. SAE coupled 0.94 fF to BL but 0.06 fF to BLB, and
+   right_out carried 1.5 fF more wiring than left_out; the offset moves about 35 mV for each fF on
+   a bitline and about 100 mV for each fF on an output. The core was redrawn as two mirror halves
+   with a cross-quad input pair and balanced crossings, and lands within 0.75 mV of the schematic
+   at every corner. Smaller slips on the way were one-sided Metal2 area pads over left_inner
+   (about 2 mV), an SAE contact under the left latch gate (1.5 mV) and an output crossing over one
+   inner strap (0.75 mV).
+
 Icarus reset at time zero
    With RST_N low from the first instant, no flip-flop saw a reset edge and every sequencer output
    stayed unknown. The testbench now drives RST_N high and then low. The d_cosim shim starts every
@@ -133,6 +143,45 @@ Offset bench on ideal bitlines
 Output step of the transient
    A 10 ps print step also capped the internal step at 10 ps and doubled the run time of the whole
    macro. Whole-macro decks print at 1 ns and let the step control choose.
+
+Energy
+------
+
+Write energy out of reach
+   The write costs 3.45 pJ at tt against 2.5 pJ (energy bench, drawn leaves extracted). Its parts
+   are the precharge's restore of one full-swing bitline in every column (1.09 pJ, about 47 fF
+   each), the decoder, word line and column controls (0.94 pJ), the write drivers with their
+   latches and the DIN delay (0.75 pJ), the sequencer (0.60 pJ) and the cells (0.08 pJ). The plan
+   had budgeted 2.15 pJ on 45 fF of bitline and no DIN delay or clock driver for the latches. Eight
+   changes to the column controls and the sequencer were tried on one tree at 3.34 pJ:
+
+   ====  ================================================================  ======  ===============================
+   #     change                                                            pJ      kept
+   ====  ================================================================  ======  ===============================
+   1     sequencer without its access toggle pair                          3.25    no, precharge off after RWL
+   2     WE_COL from the write enable copy                                 3.39    no
+   3     precharge from the read and write enable copies and the replica  3.36    no
+   4     1, with precharge from the enables and WE through two inverters   3.14    no, read 62 ps slower at ss
+   5     1, with a four-input precharge OR                                 3.15    no, read 31 ps slower at ss
+   6     5, with the replica two gates later                               3.14    no, read 27 ps slower at ff
+   7     three-input precharge OR, WE through two inverters                3.27    no, ss splits 8 to 25 mV lower
+   8     7, with WE turning the precharge off early                        3.26    yes
+   ====  ================================================================  ======  ===============================
+
+   What is left is in the drawn column (the latch clocking, 0.33 pJ, the cross-coupled keepers,
+   0.21 pJ, and the bitline capacitance) and in the sequencer's clocking (about 0.19 pJ), so the
+   row stays unmet with its best figure until those are changed.
+
+Leakage window inside a decay
+   The first leakage figure (30 nA at tt) was taken 200 ns after power-down entry, while the
+   current was still falling 4% every 20 ns as the periphery's floating nodes drained. The bench
+   settles for 2 us, averages over 1 us and fails when the current moves more than 5% across the
+   window. It takes long steps once VDDP is off, and runs on gear, because the trapezoidal rule
+   rang by tens of uA from step to step in the block meters.
+
+Two meters on one rail
+   When the DIN delay joined the write drivers' group, that group's rails were metered twice and the
+   header came out at -0.61 pJ. Rails and meters are merged by name, with a test.
 
 Layout
 ------

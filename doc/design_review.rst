@@ -150,3 +150,72 @@ Second review
      - the march pulses RST_N in power-down and reads the walking ones back; the sequencer
        testbench resets in power-down.
      - passes at tt
+
+Review of the sense-enable change
+---------------------------------
+
+The change that starts the delay line from the decoder's enable copy, discharges its ramp through
+copies of the cell's read stack and trims it with switched loads was reviewed once before it was
+kept, together with the decoupling and the DIN hold delay, by a reviewer who had only the
+specification and the changed plan. The reviewer worked cases with the kit's Liberty and device
+models and decks of its own with representative sizes. The table gives each fault it showed and
+what was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 22 14
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 16
+     - At ss a first DIN delay of two long-channel inverters (0.2 ns) left 30 ps against the
+       latch closing 0.47 ns after CLK, and less at ss and -40 C, because long channels speed
+       up in the cold while the clock path does not. The kit's fastest flip-flop moves its
+       output 0.24 ns after the edge at the slow corner, not 0.3 ns.
+     - serious
+     - Six minimum short-channel inverters (about 0.24 ns at ss, flat from -40 to 85 C). The
+       datasheet gives a DIN hold of 0.3 ns and says that a kit flip-flop driving DIN directly
+       needs a delay cell.
+     - every whole-macro bench moves DIN 0.3 ns after the edge at every corner; a scratch run
+       of the whole macro at ss and sf (latch shut at 0.47 and 0.39 ns, DIN at the latch at
+       0.61 and 0.56 ns); make crossings at ss and -40 C.
+     - STATUS16
+   * - 17
+     - With representative sizes the delay line's fixed stages after START take longer than
+       the word line, so code 0 would clear 50 mV at every corner and the trim would have no
+       job; the plan's 0.50 ns delay-line row contradicted its own word-line timing.
+     - moderate
+     - The whole-macro trim runs on the drawn column disagree with the hand sizes: without a
+       fixed load SAE fired before the split at tt and ff. A fixed ramp load of 5.4 um by
+       0.5 um puts code 0 just under 50 mV at ss. The budget row was corrected.
+     - trim at every corner prints the split and the START-to-SAE delay of each code.
+     - STATUS17
+   * - 18
+     - The read-access budget at ss comes to 2.10 ns against the 2.0 ns target on the
+       schematic, before the header drop.
+     - minor
+     - None kept: the clock-to-enable path (sequencer and predecode copy, about 1.0 ns at ss)
+       and the sense amplifier's output stage (about 0.6 ns) set it. The specification's
+       4.0 ns limit holds with margin.
+     - trim at ss, on the drawn column and with ``--schematic``.
+     - STATUS18
+   * - 19
+     - The write-energy budget used 45 fF of bitline where the drawn column gives about 52 fF
+       (1.20 pJ, not 1.04), and left out the DIN delay (about 0.18 pJ with every bit toggling).
+     - minor
+     - The energy bench prints the supply energy of each block group from a metered netlist,
+       and the design notes record each attempt to cut it.
+     - energy at tt, row write_energy.
+     - STATUS19
+
+The reviewer checked and found sound the replica current against the cell's at every corner and
+at the crossings, the detector's trip, the step sizes (7 to 9% of the START-to-SAE delay) and
+their monotony, SAE never firing before the word line with its own sizes, the ramp precharge
+within half a clock period, the falling edge of START, the trim switches, write cycles,
+power-down and wake-up, and the damping of the decoupling (VDD between 0.987 and 1.083 V for a
+12 mA pulse, against 0.918 to 1.206 V without decoupling). It did not check the offset, the cell
+margins, the wake-up time or mismatch in the replica.
