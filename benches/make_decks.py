@@ -26,10 +26,10 @@ LEAKAGE_SETTLE_NS = 2000.0
 LEAKAGE_WINDOW_NS = 1000.0
 
 # every figure of these decks is a logic level, a split of tens of mV, a delay or a charge
-# over whole cycles, so they run looser than the global tolerances. The damped trapezoidal
-# rule and KLU took a quarter less CPU than gear on the whole macro and read the same words;
-# undamped, the rule stopped on a time step at the supply node at ss and ff.
-OPTIONS = ".option reltol=1e-3 abstol=1e-8 vntol=1e-3 method=trap xmu=0.45 klu"
+# over whole cycles, so they run at a looser reltol than the global one. Gear with KLU ran every
+# corner through; the trapezoidal rule stopped on a time step at the supply node at ss and ff,
+# and damped with xmu=0.45 it stopped in writes at tt and sf.
+OPTIONS = ".option reltol=1e-3 abstol=1e-9 vntol=1e-4 method=gear klu"
 # at the wake-up all of VDDP's gates snap from half the rising rail to theirs at once; a 1 ns step
 # limit stopped the march there at ss and 0.5 ns at sf, under every integration method tried
 MAX_STEP_NS = 0.25

@@ -108,13 +108,26 @@ Start of the whole macro at sf
    S-curve in 20 pieces over 4 ns, whose corners keep the time step short while the array settles,
    and a 50 mV charge on one storage node of every cell sets its power-up state.
 
-Package node under the trapezoidal rule
-   The trapezoidal rule cut the march's CPU time by a fifth against gear, but stopped with "trouble
-   with node supply_l", between the package resistance and inductance, at ss and ff in trim runs,
-   with and without the 0.5 pF pin capacitance that had been put there. The rule does not damp the
-   fast modes of that node. The decks use ``method=trap xmu=0.45``, which damps them, and KLU, which
-   saved another 12%. The pin capacitance is gone, because the macro's own 10 pF decoupling sits at
-   the pin.
+Integration method of the whole macro
+   The trapezoidal rule cut the march's CPU time by a fifth against gear in short runs, but stopped
+   with "trouble with node supply_l", between the package resistance and inductance, at ss and ff
+   in trim runs, with and without the 0.5 pF pin capacitance that had been put there. Damped with
+   ``xmu=0.45`` it got past that node and then stopped in write cycles of the march at tt and sf
+   in a CI run, 1.2 to 1.5 ns after the edge. Gear with KLU ran the same parts through, so every
+   whole-macro deck runs on gear with KLU at reltol 1e-3. The pin capacitance is gone, because the
+   macro's own 10 pF decoupling sits at the pin.
+
+Step limit at the wake-up
+   At the wake-up edge every gate on VDDP sits at half of the rising rail and snaps to its own
+   rail at once, the 96 inverters of the DIN delay among them. With a 1 ns step limit the march
+   stepped 310 ps into that moment at ss and stopped under every method tried, and 0.5 ns was not
+   enough at sf. The whole-macro decks limit the step to 0.25 ns, and the leakage deck, in which
+   nothing moves fast once VDDP is off, to 5 ns.
+
+Operating point at ss and -40 C
+   The whole macro's operating point, with the supply at 0 V and the host pins already up, did not
+   converge within five minutes at ss and -40 C. The decks start the transient from the discharged
+   state (``uic``), which is what a supply ramp from 0 V begins with anyway.
 
 Package ring
    With the package's 1 nH on the macro's own decoupling, every current step rang at about 1.6 GHz
