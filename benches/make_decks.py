@@ -30,9 +30,10 @@ LEAKAGE_WINDOW_NS = 1000.0
 # corner through; the trapezoidal rule stopped on a time step at the supply node at ss and ff,
 # and damped with xmu=0.45 it stopped in writes at tt and sf.
 OPTIONS = ".option reltol=1e-3 abstol=1e-9 vntol=1e-4 method=gear klu"
-# at the wake-up all of VDDP's gates snap from half the rising rail to theirs at once; a 1 ns step
-# limit stopped the march there at ss and 0.5 ns at sf, under every integration method tried
-MAX_STEP_NS = 0.25
+# at the wake-up all of VDDP's gates snap from half the rising rail to theirs at once, and in a
+# write sixteen identical cells flip in the same step; a 0.25 ns step limit stopped the march in
+# such a write at sf, 0.1 ns did not and cost no more
+MAX_STEP_NS = 0.1
 # the leakage figure is tens of nA, so that deck keeps the default current tolerance; it runs
 # on gear, because the trapezoidal rule rings by tens of uA from step to step in the block meters
 LEAKAGE_OPTIONS = ".option reltol=1e-3 method=gear"

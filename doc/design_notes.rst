@@ -113,16 +113,19 @@ Integration method of the whole macro
    with "trouble with node supply_l", between the package resistance and inductance, at ss and ff
    in trim runs, with and without the 0.5 pF pin capacitance that had been put there. Damped with
    ``xmu=0.45`` it got past that node and then stopped in write cycles of the march at tt and sf
-   in a CI run, 1.2 to 1.5 ns after the edge. Gear with KLU ran the same parts through, so every
-   whole-macro deck runs on gear with KLU at reltol 1e-3. The pin capacitance is gone, because the
+   in a CI run, 1.2 to 1.5 ns after the edge, and at ff even with a 0.1 ns step limit. Gear with
+   KLU ran the same parts through, so every whole-macro deck runs on gear with KLU at reltol 1e-3,
+   at about a third more CPU than the damped trapezoidal rule. The pin capacitance is gone, because the
    macro's own 10 pF decoupling sits at the pin.
 
 Step limit at the wake-up
    At the wake-up edge every gate on VDDP sits at half of the rising rail and snaps to its own
-   rail at once, the 96 inverters of the DIN delay among them. With a 1 ns step limit the march
-   stepped 310 ps into that moment at ss and stopped under every method tried, and 0.5 ns was not
-   enough at sf. The whole-macro decks limit the step to 0.25 ns, and the leakage deck, in which
-   nothing moves fast once VDDP is off, to 5 ns.
+   rail at once, the 96 inverters of the DIN delay among them, and in a write sixteen identical
+   cells flip in the same step, because corner runs carry no mismatch. With a 1 ns step limit the
+   march stepped 310 ps into the wake-up at ss and stopped under every method tried; 0.5 ns was not
+   enough at sf, and 0.25 ns stopped a write of the walking ones at sf. The whole-macro decks limit
+   the step to 0.1 ns, which cost no more CPU than 0.25 ns because fewer steps were rejected, and
+   the leakage deck, in which nothing moves fast once VDDP is off, to 5 ns.
 
 Operating point at ss and -40 C
    The whole macro's operating point, with the supply at 0 V and the host pins already up, did not
