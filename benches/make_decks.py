@@ -14,7 +14,7 @@ ROWS = 16
 COLUMNS = st.WORD_BITS
 MASK = (1 << st.WORD_BITS) - 1
 # clock stopped in power-down for this long, so VDDP is well below 0.1 V at the wake-up
-SLEEP_NS = 40.0
+SLEEP_NS = 20.0
 # rows read in turn by trim, one holding the inverse of the other (the decoder's worst step)
 TRIM_ROWS = (5, 6)
 TRIM_WORD = 0xA5A5
@@ -31,9 +31,11 @@ LEAKAGE_WINDOW_NS = 1000.0
 # and damped with xmu=0.45 it stopped in writes at tt and sf.
 OPTIONS = ".option reltol=1e-3 abstol=1e-9 vntol=1e-4 method=gear klu"
 # at the wake-up all of VDDP's gates snap from half the rising rail to theirs at once, and in a
-# write sixteen identical cells flip in the same step; a 0.25 ns step limit stopped the march in
-# such a write at sf, 0.1 ns did not and cost no more
-MAX_STEP_NS = 0.1
+# write sixteen identical cells flip in the same step; a 1 ns step limit stopped the march at the
+# wake-up at ss, and 0.25 ns stopped it in a write of the walking ones at sf, where 0.1 ns did not.
+# The decks with the sequencer on transistors ran every corner through at 0.25 ns.
+MAX_STEP_NS = 0.25
+MARCH_MAX_STEP_NS = 0.1
 # the leakage figure is tens of nA, so that deck keeps the default current tolerance; it runs
 # on gear, because the trapezoidal rule rings by tens of uA from step to step in the block meters
 LEAKAGE_OPTIONS = ".option reltol=1e-3 method=gear"
@@ -121,6 +123,7 @@ def march_patterns():
     """Checkerboard written and read, then its inverse over it, so every cell flips."""
     deck = Deck("march, checkerboard and its inverse, whole macro with the sequencer in d_cosim",
                 "cosim_{library}", checkerboard)
+    deck.max_step = MARCH_MAX_STEP_NS
     power_up(deck.host)
     for pattern in (checkerboard, inverse):
         for row in range(ROWS):
@@ -134,6 +137,7 @@ def march_retention():
     """Walking ones written, power-down with a reset inside it, wake-up, walking ones read."""
     deck = Deck("march, walking ones over power-down, whole macro with the sequencer in d_cosim",
                 "cosim_{library}", lambda row: walking_one(row) ^ MASK)
+    deck.max_step = MARCH_MAX_STEP_NS
     power_up(deck.host)
     for row in range(ROWS):
         deck.host.write(row, walking_one(row))

@@ -67,7 +67,7 @@ set num_threads=1
 save v(dout)
 
 let bound = 0.048
-let steps = 7
+let steps = 8
 let low = -bound
 let high = bound
 let trial = 0
@@ -81,18 +81,9 @@ let bl_level = 0
 let blb_level = 0
 
 * offset is the split BL - BLB at which DOUT turns to 1
-* the first two trials sit at the range ends and must decide each way
 * every trial reads DOUT after SAE has fallen, so the latch has to hold the decision
-while trial lt steps + 2
-  if trial eq 0
-    let split_now = high
-  else
-    if trial eq 1
-      let split_now = low
-    else
-      let split_now = (low + high)/2
-    end
-  end
+while trial lt steps
+  let split_now = (low + high)/2
   * the sources move between trials, so the circuit and its mismatch draw stay as they are
   let bl_level = supply
   let blb_level = supply
@@ -111,25 +102,21 @@ while trial lt steps + 2
   if clean eq 0
     let faults = faults + 1
   end
-  if trial eq 0
-    if decision eq 0
-      let faults = faults + 1
-    end
+  if decision eq 1
+    let high = split_now
   else
-    if trial eq 1
-      if decision eq 1
-        let faults = faults + 1
-      end
-    else
-      if decision eq 1
-        let high = split_now
-      else
-        let low = split_now
-      end
-    end
+    let low = split_now
   end
   destroy all
   let trial = trial + 1
+end
+
+* an amplifier that decided one way every time never left an end of the range
+if high eq bound
+  let faults = faults + 1
+end
+if low eq -bound
+  let faults = faults + 1
 end
 
 if faults eq 0
