@@ -154,7 +154,9 @@ Offset bench on ideal bitlines
    a real precharge from its own level, one of them lowered by the split, with the column's sixteen
    idle cells and its write driver on the lines, and releases the precharge before SAE. Each trial
    moves the two sources with ``alter``, because ``alterparam`` needs a ``reset`` that reloaded the
-   whole circuit and the kit's models, about 1 s a trial.
+   whole circuit and the kit's models, about 1 s a trial. The bisection takes 8 trials over
+   +/-48 mV (0.4 mV resolution), and a run whose bounds never moved counts as failed, in place of
+   two trials at the range ends.
 
 Output step of the transient
    A 10 ps print step also capped the internal step at 10 ps and doubled the run time of the whole
