@@ -45,15 +45,20 @@ signoff:
 march: views
 	$(SIGNOFF) sim $(CONFIG) march --corner $(CORNER) --out build/make/march
 
-# each block's shortest bench at the crossings of the specification's ranges, outside CI
+# each block's shortest bench at the crossings of the specification's ranges, outside CI;
+# make -j runs them side by side
 CROSSING_CORNERS := ss_cold ff_hot_low tt_wcs tt_bcs
 CROSSING_BENCHES := cell_margins write sense_offset trim wakeup
-crossings: views
-	@for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do \
-	  $(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner --out build/crossings/$$bench-$$corner \
-	    > build/crossings-$$bench-$$corner.log 2>&1; \
-	  echo "== $$bench at $$corner"; grep -E "^row |^$$bench " build/crossings-$$bench-$$corner.log; \
-	done; done
+CROSSING_RUNS := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(bench)-$(corner).log))
+
+crossings: $(CROSSING_RUNS)
+	@for run in $(CROSSING_RUNS); do echo "== $$(basename $$run .log)"; grep -E "^row |^[a-z_]+\.[a-z_0-9]+ " $$run; done
+
+build/crossings/%.log: views
+	@mkdir -p build/crossings
+	$(SIGNOFF) sim benches/crossings.toml $(firstword $(subst -, ,$*)) --corner $(lastword $(subst -, ,$*)) \
+	  --out build/crossings/$* > $@.part 2>&1
+	mv $@.part $@
 
 clean:
 	rm -rf build
