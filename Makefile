@@ -29,6 +29,7 @@ $(DECKS) &: benches/make_decks.py benches/stimulus.py cells/make_netlists.py
 	$(PYTHON) benches/make_decks.py
 
 include rtl/logic.mk
+include flow/flow.mk
 include layout/layout.mk
 
 test: views pytest signoff
