@@ -43,7 +43,7 @@ SEQUENCER_FLATTEN = \
 	opt_clean; \
 	write_verilog -noattr $(SEQUENCER_BUILD)/sequencer_functional.body.v
 
-.PHONY: logic sequencer-test sequencer-smoke
+.PHONY: logic sequencer-bench sequencer-test sequencer-smoke
 
 logic: $(SEQUENCER_COSIM) $(SEQUENCER_BUILD)/sequencer_gates.spice
 
@@ -73,12 +73,24 @@ $(SEQUENCER_BUILD)/sequencer_functional.v: $(SEQUENCER_BUILD)/sequencer_gates.v
 	{ echo '`timescale 1ps / 1ps'; cat $(SEQUENCER_BUILD)/sequencer_functional.body.v; } > $@
 	rm -f $(SEQUENCER_BUILD)/sequencer_functional.body.v
 
-# testbench on the RTL, then on the mapped netlist
-sequencer-test: $(SEQUENCER_BUILD)/sequencer_functional.v
+# testbench on the RTL, then on the mapped netlist; each run prints its figures
+# and exits non-zero only when it could not finish
+sequencer-bench: $(SEQUENCER_BUILD)/sequencer_functional.v
 	iverilog -g2012 -Wall -s sequencer_tb -o $(SEQUENCER_BUILD)/sequencer_tb.vvp $(SEQUENCER_RTL) $(SEQUENCER_TB)
-	vvp -n $(SEQUENCER_BUILD)/sequencer_tb.vvp
+	vvp -n $(SEQUENCER_BUILD)/sequencer_tb.vvp > $(SEQUENCER_BUILD)/sequencer_tb.log || \
+		{ cat $(SEQUENCER_BUILD)/sequencer_tb.log; exit 1; }
+	cat $(SEQUENCER_BUILD)/sequencer_tb.log
 	iverilog -g2012 -s sequencer_tb -o $(SEQUENCER_BUILD)/sequencer_tb_gates.vvp $< $(SEQUENCER_TB)
-	vvp -n $(SEQUENCER_BUILD)/sequencer_tb_gates.vvp
+	vvp -n $(SEQUENCER_BUILD)/sequencer_tb_gates.vvp > $(SEQUENCER_BUILD)/sequencer_tb_gates.log || \
+		{ cat $(SEQUENCER_BUILD)/sequencer_tb_gates.log; exit 1; }
+	cat $(SEQUENCER_BUILD)/sequencer_tb_gates.log
+
+# the same, failing on any miss
+sequencer-test: sequencer-bench
+	@for log in $(SEQUENCER_BUILD)/sequencer_tb.log $(SEQUENCER_BUILD)/sequencer_tb_gates.log; do \
+		grep -qx "failures = 0" $$log && grep -qx "unknown_outputs = 0" $$log || \
+			{ echo "sequencer-test: misses in $$log" >&2; exit 1; }; \
+	done
 
 # ngspice decks of both views, each in its own folder with the kit's .spiceinit
 sequencer-smoke: logic
