@@ -59,7 +59,9 @@ DIN must hold for 0.3 ns after the rising edge of CLK at the pins. The column da
 about 0.47 ns after the edge at the slow corner, and DIN reaches them through a delay of about
 0.24 ns. Note that a kit flip-flop driving DIN directly can change its output 0.24 ns after the
 edge at the slow corner, so a host that does this needs a delay cell on each DIN. ADDR, EN, WE and
-PD are sampled by the sequencer's flip-flops and need only their hold time.
+PD are sampled by the sequencer's flip-flops and need only their hold time. RST_N can be asserted
+at any time, and its release is timed like the other inputs, so it must come from a register
+clocked by CLK or with CLK stopped.
 
 The rising edge that samples PD high clamps every word line and isolates DOUT, and the falling edge
 of the same cycle switches the periphery rail VDDP off and discharges it. No further clock edge is

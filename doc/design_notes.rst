@@ -74,6 +74,23 @@ Kit Verilog models in Icarus
    The kit's cell models stop Icarus with "ifnone with an edge-sensitive path is not supported". The
    mapped netlist is checked with each cell replaced by its Liberty function, written by Yosys.
 
+Power straps in the stock flow
+   With the core sized from a 30% utilization the platform's power grid stopped with PDN-0185,
+   because the core was 52.9 um wide and the TopMetal2 straps need 53.6 um. The sequencer now has a
+   fixed 100 um die with a 65 um core.
+
+Control budget at the slow corner
+   With every control due 1.0 ns after the edge that launches it, the routed sequencer missed setup
+   by 0.077 ns at the slow corner. The worst path was BIAS_EN from the falling-edge write flip-flop
+   (clock inverter, clock to output, XOR, NOR and the port buffer, 0.81 ns) against 0.8 ns left
+   after the 0.2 ns clock uncertainty. The budget is now 1.5 ns, which still keeps the read access
+   inside 4.0 ns with the rest of the read path at its budgeted 1.55 ns. The slack is then 0.45 ns.
+
+A failing testbench gave no figure
+   The sequencer testbench first ended with ``$fatal`` on a miss, so sign-off read the planted
+   fault as a bench that gave no value, which is no catch. The testbench now ends normally and
+   prints its counts, and only ``make sequencer-test`` turns a count above zero into an error.
+
 Benches
 -------
 

@@ -36,5 +36,5 @@ export POST_CTS_TCL = $(FLOW_SOURCES)post_cts.tcl
 export MAKE_TRACKS = $(FLOW_SOURCES)make_tracks.tcl
 export FASTROUTE_TCL = $(FLOW_SOURCES)fastroute.tcl
 
-# decap cells placed after global routing break detailed routing
+# fill only, because decap cells added after detailed routing are not clean
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

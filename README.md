@@ -56,6 +56,7 @@ The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Yosys with
 | `make march CORNER=ss` | the whole-macro march at one corner |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges (benches/crossings.toml), outside CI |
 | `make sequencer-test` | the sequencer's self-checking testbench on the RTL and on the mapped netlist |
+| `make flow` | the sequencer through the stock OpenROAD flow, routed, then its worst setup and hold slack at the slow and fast corners, each corner timed alone with its own parasitics |
 | `make layout-rules` | the project's own LU.b and wide-metal spacing check on the drawn column |
 
 CI runs `.ci/run`, which installs numpy, pytest and klayout in a virtual environment, runs `make test` with as many sign-off jobs as `nproc` gives, prints the pending list, and ends with its wall time and the CPU time of every process it ran.
@@ -67,9 +68,10 @@ CI runs `.ci/run`, which installs numpy, pytest and klayout in a virtual environ
 | cells/ | one hand-written SPICE block a file; column.spice, array.spice, ebepacketsram.spice and the metered macro are typed out by cells/make_netlists.py |
 | layout/ | the Magic Tcl of each drawn leaf and of the column, the make rules and the rule script |
 | rtl/ | the sequencer in SystemVerilog, its d_cosim wrapper and the make rules of its views |
+| flow/ | the sequencer's configuration and constraints for the stock OpenROAD flow, its corner timing script and the script that prints the flow's figures |
 | scripts/ | the generators of the two sequencer views |
 | benches/ | the block decks; benches/make_decks.py types the whole-macro decks and their schedules into build/benches, benches/march.py runs the march's two parts, benches/macro_post.py takes their figures |
 | measure/ | the margin extraction and the whole-macro figures (words, access, split, wake-up, energy, leakage) |
 | signoff/ | the configurations, the locked limits and the pending list |
-| tests/ | pytest tests, test inputs in tests/cases/ and the planted fault in tests/faults/ |
+| tests/ | pytest tests, test inputs in tests/cases/ and the planted faults in tests/faults/ |
 | doc/ | the datasheet, the design review, the design notes and the plots |
