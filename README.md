@@ -71,5 +71,5 @@ CI runs `.ci/run`, which installs numpy, pytest and klayout in a virtual environ
 | benches/ | the block decks; benches/make_decks.py types the whole-macro decks and their schedules into build/benches, benches/march.py runs the march's two parts, benches/macro_post.py takes their figures |
 | measure/ | the margin extraction and the whole-macro figures (words, access, split, wake-up, energy, leakage) |
 | signoff/ | the configurations, the locked limits and the pending list |
-| tests/ | pytest tests, test inputs in tests/cases/ and the planted fault in tests/faults/ |
+| tests/ | pytest tests, test inputs in tests/cases/ and the planted faults in tests/faults/ |
 | doc/ | the datasheet, the design review, the design notes and the plots |
