@@ -6,9 +6,11 @@ JOBS ?= 4
 SIGNOFF := signoff
 
 NETLISTS := cells/column.spice cells/array.spice cells/ebepacketsram.spice cells/ebepacketsram_metered.spice
-DECKS := $(addprefix build/benches/,march_patterns.sp march_retention.sp trim.sp wakeup.sp energy.sp leakage.sp)
+MACRO_DECKS := march_patterns march_retention trim wakeup energy leakage
+STIMULUS := build/benches/supply_ramp.sp build/benches/output_loads.sp \
+  $(foreach deck,$(MACRO_DECKS),build/benches/$(deck)_pins.sp build/benches/$(deck)_start.sp build/benches/$(deck).json)
 
-.PHONY: all views netlists decks test pytest signoff march crossings clean
+.PHONY: all views netlists stimulus test pytest signoff march crossings clean
 
 all: views
 	@for bench in write trim; do \
@@ -16,16 +18,16 @@ all: views
 	  $(SIGNOFF) sim $(CONFIG) $$bench --corner $(CORNER) --out build/make/$$bench || exit 1; \
 	done
 
-views: logic netlists decks
+views: logic netlists stimulus
 
 netlists: $(NETLISTS)
 
 $(NETLISTS): cells/make_netlists.py cells/bitcell.spice cells/precharge.spice cells/write_driver.spice cells/sense_amp.spice
 	$(PYTHON) cells/make_netlists.py
 
-decks: $(DECKS)
+stimulus: $(STIMULUS)
 
-$(DECKS) &: benches/make_decks.py benches/stimulus.py cells/make_netlists.py
+$(STIMULUS) &: benches/make_decks.py benches/stimulus.py cells/make_netlists.py $(MACRO_DECKS:%=benches/%.sp)
 	$(PYTHON) benches/make_decks.py
 
 include rtl/logic.mk

@@ -14,7 +14,8 @@ sys.path.insert(0, str(ROOT))
 from measure.macro import Read, march_figures  # noqa: E402
 from measure.waves import WaveError, read_waves  # noqa: E402
 
-DECKS = ROOT / "build" / "benches"
+DECKS = ROOT / "benches"
+SCHEDULES = ROOT / "build" / "benches"
 PARTS = ["march_patterns", "march_retention"]
 # the kit ships slow, typical and fast cell libraries only, and the skewed corners run at
 # 1.08 V like the slow one
@@ -33,7 +34,7 @@ def check_log(text):
 
 
 def schedule(part):
-    path = DECKS / f"{part}.json"
+    path = SCHEDULES / f"{part}.json"
     try:
         data = json.loads(path.read_text())
     except (OSError, ValueError) as error:

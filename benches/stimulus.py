@@ -1,4 +1,4 @@
-"""Host-side stimulus for the whole-macro decks: pin waveforms, loads and supply."""
+"""Host-side stimulus of the whole-macro decks: pin waveforms, output loads and the supply ramp."""
 
 PERIOD_NS = 10.0
 EDGE_NS = 0.1
@@ -96,16 +96,8 @@ def ramp_points(pieces=RAMP_PIECES):
     return " ".join(points)
 
 
-def supply_lines():
-    return [
-        "* macro supply through the package, no decoupling outside the macro",
-        "* the supply ramps up with RST_N low, so the run starts from the reset state; the ramp is",
-        "* an S-curve in short pieces, because its corners cap the time step while the array settles",
-        f"Vsupply supply 0 pwl({ramp_points()})",
-        "Rsupply supply supply_l 0.5",
-        "Lsupply supply_l vdd 1n",
-        "Vhost vhost 0 {vdd}",
-    ]
+def supply_line():
+    return f"Vsupply supply 0 pwl({ramp_points()})"
 
 
 def cell_start_lines(stored, rows=16, columns=WORD_BITS, prefix="xsram.xarray"):
@@ -114,7 +106,7 @@ def cell_start_lines(stored, rows=16, columns=WORD_BITS, prefix="xsram.xarray"):
     Corner runs carry no mismatch, so without it every cell would rise through the supply ramp
     balanced at its metastable point and all 256 would resolve at once.
     """
-    lines = ["* power-up state of the array"]
+    lines = []
     for row in range(rows):
         for column in range(columns):
             node = "q" if (stored(row) >> column) & 1 else "qb"
@@ -123,7 +115,7 @@ def cell_start_lines(stored, rows=16, columns=WORD_BITS, prefix="xsram.xarray"):
 
 
 def pin_lines(host, pins=INPUT_PINS):
-    lines = ["* host pins, each through its driver impedance"]
+    lines = []
     for pin in pins:
         name = pin.lower()
         lines.append(f"V{name} {name}_src 0 {host.pwl(pin)}")
@@ -132,20 +124,9 @@ def pin_lines(host, pins=INPUT_PINS):
 
 
 def load_lines(pins=OUTPUT_PINS):
-    lines = ["* next stage on every output"]
+    lines = []
     for pin in pins:
         name = pin.lower()
         lines.append(f"C{name} {name} 0 {OUTPUT_LOAD_FF}f")
         lines.append(f"Xload_{name} {name}_next {name} vhost 0 sg13g2_inv_1")
-    return lines
-
-
-def macro_line(inputs=INPUT_PINS, outputs=OUTPUT_PINS, subckt="ebepacketsram"):
-    ports = " ".join(pin.lower() for pin in list(inputs) + list(outputs))
-    return f"Xsram {ports} vdd 0 {subckt}"
-
-
-def include_lines(sequencer_view, levels=("row_decoder", "column", "array", "ebepacketsram")):
-    lines = [f".include $ROOT/build/sequencer/sequencer_{sequencer_view}.spice"]
-    lines += [f".include $ROOT/cells/{name}.spice" for name in levels]
     return lines

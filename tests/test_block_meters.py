@@ -208,10 +208,13 @@ def test_every_meter_belongs_to_one_block_and_the_header_passes_on_vddp():
     assert sorted(blocks["header"]["out"]) == sorted(name for name in names if "vmeter_vddp_" in name)
 
 
-def test_metered_deck_swaps_the_macro_once():
-    deck, saves = make_decks.energy()
-    text = deck.text(saves)
+@pytest.mark.parametrize("name", ["energy", "leakage"])
+def test_metered_deck_saves_every_meter_of_its_blocks(name):
+    deck, saves = make_decks.MACRO_DECKS[name]()
+    text = (make_decks.DECKS / f"{name}.sp").read_text()
     assert ".include $ROOT/cells/ebepacketsram_metered.spice" in text
     assert ".include $ROOT/cells/ebepacketsram.spice" not in text
-    assert re.search(r"^Xsram .* vdd 0 ebepacketsram_metered$", text, re.M)
+    lines = make_decks.joined_lines(text)
+    assert sum(bool(re.match(r"^Xsram .* vdd 0 ebepacketsram_metered$", line)) for line in lines) == 1
     assert all(meter in saves for block in deck.extra["blocks"].values() for meter in block["in"])
+    make_decks.check_deck(name, deck, saves, make_decks.DECKS / f"{name}.sp")

@@ -57,7 +57,16 @@ def test_deck_takes_the_corner_library(tmp_path, monkeypatch):
 
 def test_missing_deck_or_schedule_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(march, "DECKS", tmp_path)
+    monkeypatch.setattr(march, "SCHEDULES", tmp_path)
     with pytest.raises(march.MarchError):
         march.deck_text("march_patterns", "h", "n", "typ")
     with pytest.raises(march.MarchError):
         march.schedule("march_patterns")
+
+
+def test_parts_are_committed_decks_on_their_own_stimulus():
+    for part in march.PARTS:
+        text = (march.DECKS / f"{part}.sp").read_text()
+        assert f".include $ROOT/build/benches/{part}_pins.sp" in text
+        assert f".include $ROOT/build/benches/{part}_start.sp" in text
+        assert "sequencer_cosim_{library}.spice" in text

@@ -51,7 +51,7 @@ The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Yosys with
 
 | command | what it does |
 |---|---|
-| `make` | builds the sequencer views, the netlists, the layouts and the whole-macro decks, then runs the write and trim benches at tt |
+| `make` | builds the sequencer views, the netlists, the layouts and the stimulus of the whole-macro decks, then runs the write and trim benches at tt |
 | `make test` | the pytest tests, the rule script on the drawn column, then `signoff run` on every configuration in signoff/ |
 | `make march CORNER=ss` | the whole-macro march at one corner |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges (benches/crossings.toml), outside CI |
@@ -68,7 +68,7 @@ CI runs `.ci/run`, which installs numpy, pytest and klayout in a virtual environ
 | layout/ | the Magic Tcl of each drawn leaf and of the column, the make rules and the rule script |
 | rtl/ | the sequencer in SystemVerilog, its d_cosim wrapper and the make rules of its views |
 | scripts/ | the generators of the two sequencer views |
-| benches/ | the block decks; benches/make_decks.py types the whole-macro decks and their schedules into build/benches, benches/march.py runs the march's two parts, benches/macro_post.py takes their figures |
+| benches/ | the block decks and the whole-macro decks (trim, wakeup, energy, leakage and the march's two parts); benches/make_decks.py writes their host pin waveforms, the array's power-up state and their schedules into build/benches, benches/march.py runs the march's two parts, benches/macro_post.py takes their figures |
 | measure/ | the margin extraction and the whole-macro figures (words, access, split, wake-up, energy, leakage) |
 | signoff/ | the configurations, the locked limits and the pending list |
 | tests/ | pytest tests, test inputs in tests/cases/ and the planted faults in tests/faults/ |
