@@ -140,9 +140,13 @@ Step limit at the wake-up
    rail at once, the 96 inverters of the DIN delay among them, and in a write sixteen identical
    cells flip in the same step, because corner runs carry no mismatch. With a 1 ns step limit the
    march stepped 310 ps into the wake-up at ss and stopped under every method tried; 0.5 ns was not
-   enough at sf, and 0.25 ns stopped a write of the walking ones at sf. The whole-macro decks limit
-   the step to 0.1 ns, which cost no more CPU than 0.25 ns because fewer steps were rejected, and
-   the leakage deck, in which nothing moves fast once VDDP is off, to 5 ns.
+   enough at sf, and 0.25 ns stopped a write of the walking ones at sf. The march decks, with the
+   sequencer in d_cosim, limit the step to 0.1 ns; the trim, wake-up and energy decks, with the
+   sequencer on transistors, ran every corner through at 0.25 ns; the leakage deck, in which
+   nothing moves fast once VDDP is off, takes 5 ns. A march at 0.25 ns was tried again to cut its
+   CPU (scratch runs at sf, ff and ss on commit dd5273b): the retention part stopped at sf with
+   "timestep too small" 116.5 ns into the run, in the walking-ones writes, and took as long at ff
+   and ss as at 0.1 ns, so the limit stays.
 
 Operating point at ss and -40 C
    The whole macro's operating point, with the supply at 0 V and the host pins already up, did not
