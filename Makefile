@@ -57,7 +57,7 @@ CROSSING_RUNS := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING
 crossings: $(CROSSING_RUNS)
 	@for run in $(CROSSING_RUNS); do echo "== $$(basename $$run .log)"; grep -E "^row |^[a-z_]+\.[a-z_0-9]+ " $$run; done
 
-build/crossings/%.log: views
+build/crossings/%.log: | views
 	@mkdir -p build/crossings
 	$(SIGNOFF) sim benches/crossings.toml $(firstword $(subst -, ,$*)) --corner $(lastword $(subst -, ,$*)) \
 	  --out build/crossings/$* > $@.part 2>&1

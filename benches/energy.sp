@@ -1,4 +1,4 @@
-write energy at 100 MHz, every bit toggling, sequencer on transistors, metered macro
+write and read energy at 100 MHz, every bit toggling, sequencer on transistors, metered macro
 * looser reltol, because every figure is a logic level, a split of tens of mV, a delay or a charge
 * over whole cycles
 * gear with KLU ran every corner through, while the trapezoidal rule stopped on a time step at the
@@ -20,7 +20,8 @@ Lsupply supply_l vdd 1n
 Vhost vhost 0 {vdd}
 
 * host pins, each through 200 ohm with 0.1 ns edges
-* row 3 written six times with every bit toggling, the last four measured
+* row 3 written six times with every bit toggling, the last four measured, then row 4 written
+* with its inverse and the two read in turn four times, every DOUT bit toggling
 .include $ROOT/build/benches/energy_pins.sp
 
 * next stage on every output, 10 fF and a kit inverter
@@ -42,7 +43,9 @@ Xsram clk rst_n en we addr0 addr1 addr2 addr3
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save i(vsupply) v(xsram.xarray.xcol0.xcell3.q) v(xsram.xarray.xcol1.xcell3.q)
+save i(vsupply) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
++ v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
++ v(xsram.xarray.xcol0.xcell3.q) v(xsram.xarray.xcol1.xcell3.q)
 + v(xsram.xarray.xcol2.xcell3.q) v(xsram.xarray.xcol3.xcell3.q) v(xsram.xarray.xcol4.xcell3.q)
 + v(xsram.xarray.xcol5.xcell3.q) v(xsram.xarray.xcol6.xcell3.q) v(xsram.xarray.xcol7.xcell3.q)
 + v(xsram.xarray.xcol8.xcell3.q) v(xsram.xarray.xcol9.xcell3.q) v(xsram.xarray.xcol10.xcell3.q)
@@ -58,8 +61,10 @@ save i(vsupply) v(xsram.xarray.xcol0.xcell3.q) v(xsram.xarray.xcol1.xcell3.q)
 * a 1 ns limit stopped the march at the wake-up at ss
 * start from the discharged state, because the operating point with the supply at 0 V and the
 * host pins already up did not converge within minutes at ss and -40 C
-tran 0.25n 115.0n uic
-wrdata waves.data i(vsupply) v(xsram.xarray.xcol0.xcell3.q) v(xsram.xarray.xcol1.xcell3.q)
+tran 0.25n 165.0n uic
+wrdata waves.data i(vsupply) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5)
++ v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
++ v(xsram.xarray.xcol0.xcell3.q) v(xsram.xarray.xcol1.xcell3.q)
 + v(xsram.xarray.xcol2.xcell3.q) v(xsram.xarray.xcol3.xcell3.q)
 + v(xsram.xarray.xcol4.xcell3.q) v(xsram.xarray.xcol5.xcell3.q)
 + v(xsram.xarray.xcol6.xcell3.q) v(xsram.xarray.xcol7.xcell3.q)

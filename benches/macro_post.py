@@ -32,7 +32,10 @@ def figures(bench, schedule, waves, supply):
         cells = [f"v(xsram.xarray.xcol{column}.xcell{schedule['row']}.q)" for column in range(macro.WORD_BITS)]
         writes = [(write["edge_ns"] * NS, write["word"]) for write in schedule["writes"]]
         window = [edge * NS for edge in schedule["window_ns"]]
-        return macro.energy_figures(waves, window, writes, cells, supply, period, schedule["blocks"])
+        figures = macro.energy_figures(waves, window, writes, cells, supply, period, schedule["blocks"])
+        read_window = [edge * NS for edge in schedule["read_window_ns"]]
+        figures.update(macro.read_energy_figures(waves, read_window, reads, supply, period, schedule["blocks"]))
+        return figures
     if bench == "leakage":
         return macro.leakage_figures(waves, [edge * NS for edge in schedule["window_ns"]], supply,
                                      schedule["blocks"])

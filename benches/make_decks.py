@@ -24,6 +24,9 @@ WAKE_ROW = 9
 WAKE_WORD = 0xC3A5
 ENERGY_ROW = 3
 ENERGY_WRITES = 4
+# read in turn with the energy row, holding its inverse, so every DOUT bit toggles on every read
+ENERGY_READ_ROW = 4
+ENERGY_READS = 4
 LEAKAGE_SETTLE_NS = 2000.0
 LEAKAGE_WINDOW_NS = 1000.0
 
@@ -178,12 +181,24 @@ def energy():
         writes.append({"edge_ns": deck.host.write(ENERGY_ROW, word), "word": word})
         word ^= MASK
     end = deck.host.edge(len(deck.host.cycles))
+
+    stored = writes[-1]["word"]
+    deck.host.write(ENERGY_READ_ROW, stored ^ MASK)
+    read_start = deck.host.edge(len(deck.host.cycles))
+    for index in range(ENERGY_READS):
+        if index % 2 == 0:
+            deck.read(ENERGY_ROW, stored)
+        else:
+            deck.read(ENERGY_READ_ROW, stored ^ MASK)
+    read_end = deck.host.edge(len(deck.host.cycles))
     deck.host.idle(1)
+
     blocks = block_meters()
-    deck.extra = dict(window_ns=[start, end], writes=writes, row=ENERGY_ROW, blocks=blocks)
+    deck.extra = dict(window_ns=[start, end], writes=writes, row=ENERGY_ROW,
+                      read_window_ns=[read_start, read_end], blocks=blocks)
     cells = [f"v(xsram.xarray.xcol{column}.xcell{ENERGY_ROW}.q)" for column in range(COLUMNS)]
     meters = sorted({meter for block in blocks.values() for meter in block["in"]})
-    return deck, ["i(vsupply)"] + cells + meters
+    return deck, ["i(vsupply)"] + cells + douts() + meters
 
 
 def leakage():

@@ -76,6 +76,7 @@ let split_now = 0
 let level = -1
 let decision = 0
 let clean = 0
+let unclean = 0
 let offset = 0
 let bl_level = 0
 let blb_level = 0
@@ -100,7 +101,7 @@ while trial lt steps
   let decision = level gt threshold
   let clean = (abs(level) lt 0.2*threshold) | (level gt 1.8*threshold)
   if clean eq 0
-    let faults = faults + 1
+    let unclean = unclean + 1
   end
   if decision eq 1
     let high = split_now
@@ -109,6 +110,13 @@ while trial lt steps
   end
   destroy all
   let trial = trial + 1
+end
+
+* a trial that lands on the offset itself leaves the latch undecided when SAE falls, which can
+* happen once in a search, because every later trial lies at least one step from that point;
+* a second one means a latch that does not resolve
+if unclean gt 1
+  let faults = faults + unclean
 end
 
 * an amplifier that decided one way every time never left an end of the range
@@ -122,6 +130,7 @@ end
 if faults eq 0
   let offset = 500*(low + high)
   echo "offset_mv = $&offset"
+  echo "undecided_trials = $&unclean"
 else
   echo "error: $&faults trials gave no clean decision, offset not measured"
 end

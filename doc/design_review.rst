@@ -4,7 +4,7 @@ Design review
 The plan was broken by reviewers who saw only the requirements and the plan. They worked concrete
 cases through it, and every case below failed on the plan as first written. The fix is in the
 design, the fifth column names the testbench or run that covers it, and the last gives its
-status in run C1, the CI run recorded in the README.
+status in run C6, the CI run recorded in the README.
 
 Plan review
 -----------
@@ -18,7 +18,7 @@ Plan review
      - Severity
      - Fix
      - Covered by
-     - Status in run C1
+     - Status in run C6
    * - 1
      - At ss, a read of row 6 after row 5 saw rwl_en reach the word-line gates before the new
        select lines, so row 5 pulsed and stole charge from the wrong bitline.
@@ -26,7 +26,7 @@ Plan review
      - The read and write enables pass through a copy of the predecode path (buffer pair, NAND2
        and line driver) and reach the row gates after the select lines.
      - trim reads row 6 after row 5 with inverse data at every corner; the march reads rows in order.
-     - passes: trim at every corner, the march at tt
+     - passes: trim and the march at every corner
    * - 2
      - Write energy came to 2.7 to 2.9 pJ with 29 sequencer flip-flops and a replica bias that ran
        all cycle, and a bench with the sequencer in d_cosim would have hidden it.
@@ -34,7 +34,7 @@ Plan review
      - DIN is latched in each column, so the sequencer has 14 flip-flops. The replica leg is off
        in the high phase of a write. The energy bench runs the sequencer as kit cells on transistors.
      - energy, row write_energy.
-     - fails: 3.00 pJ at tt, on the pending list
+     - fails: 3.48 pJ at tt, listed as out of reach
    * - 3
      - The model added the decoder delay to the delay-line delay although both start together,
        and came out 26% slow.
@@ -47,17 +47,17 @@ Plan review
      - The march would take 27 to 54 minutes a corner, over its time limit.
      - serious
      - Measured at 4,100 devices, a whole-macro access costs about 30 CPU seconds at tt once the
-       XSPICE truncation tolerance is restored. The march runs as six independent parts side by
-       side, and CI runs it at tt only.
+       XSPICE truncation tolerance is restored. The march runs as two independent parts side by
+       side, each from its own power-up, at every corner.
      - the README gives the CPU time of each bench from the sign-off run.
-     - open: 67 CPU minutes at tt, other corners not run
+     - open: 42 to 49 CPU minutes a corner, over the 40-minute aim
    * - 5
      - In a 100 ns power-down VDDP fell by 3 mV, so retention passed with the periphery still
        powered.
      - serious
      - An NMOS on SLEEP discharges VDDP, and the bitlines are held at VSS in power-down.
      - the march and wakeup print VDDP just before the wake-up, rows retention and wakeup.
-     - passes: VDDP at 0.4 to 0.6 mV before the wake-up
+     - passes: VDDP at 0.6 to 1.4 mV before the wake-up
    * - 6
      - A single 110 um header charged 2.2 pF at up to 40 mA at ff and dragged the always-on VDD
        towards 0.6 V behind the package.
@@ -65,7 +65,7 @@ Plan review
      - A 4 um trickle device opens first, the 120 um main device one cycle later. Whole-macro
        benches feed VDD through 0.5 ohm and 1 nH.
      - wakeup prints the lowest VDD and the peak supply current.
-     - VDD stays above 1.05 V; the peak current is 5.3 mA at ff, over the 3 mA budget
+     - VDD stays above 1.06 V; the peak current is 6.0 mA at ff, over the 3 mA budget
    * - 7
      - The wakeup bench started in power-down from an operating point with every cell metastable,
        so its read was random.
@@ -73,14 +73,14 @@ Plan review
      - The bench writes its word through the sequencer, powers down until VDDP is below 0.1 V and
        wakes up.
      - wakeup.
-     - passes at tt, ss, ff and fs; sf stops on a time step
+     - passes at every corner
    * - 8
      - DOUT had no isolation, so the output latch drew crowbar current and woke up random.
      - moderate
      - The output latch sits on VDD behind isolation gates on CLAMP, which hold DOUT low until the
        first read after wake-up.
      - the march prints the highest DOUT level in power-down.
-     - passes: DOUT at most 0.6 mV in power-down
+     - passes: DOUT at most 0.2 mV in power-down
    * - 9
      - Power-down entry took several edges, so a host that stopped CLK left the header on.
      - moderate
@@ -94,13 +94,13 @@ Plan review
      - moderate
      - The budget was corrected, and the stretch row is expected to stay unmet.
      - leakage at ff and 85 C.
-     - printed: 1922 nA at ff and 85 C
+     - printed: 1921 nA at ff and 85 C
    * - 11
      - A 2 um by 0.3 um input pair alone used most of the offset aim.
      - minor
      - Each side of the pair is four repeated devices of 1 um by 0.3 um.
      - sense_offset.
-     - passes: 8.9 mV worst (fs)
+     - passes: 7.7 mV worst (fs)
 
 Second review
 -------------
@@ -114,7 +114,7 @@ Second review
      - Severity
      - Fix
      - Covered by
-     - Status in run C1
+     - Status in run C6
    * - 12
      - The DIN latch was strobed by WE alone, which arrives 0.7 ns after the edge, so data that a
        host changed 0.3 ns after the edge was written instead.
@@ -131,7 +131,7 @@ Second review
      - The bitline hold follows SLEEP, so the bitlines precharge during the wake-up cycle, and the
        first access is served at the edge after RDY rises.
      - the march reads the walking ones after wake-up; wakeup.
-     - passes at tt (march) and in wakeup
+     - passes at every corner (march and wakeup)
    * - 14
      - At the end of a write, precharge reached the bitlines while WWL was still high, with no
        read ratio in the cell to protect the new value.
@@ -183,7 +183,8 @@ what was done.
      - every whole-macro bench moves DIN 0.3 ns after the edge at every corner; a scratch run
        of the whole macro at ss and sf (latch shut at 0.47 and 0.39 ns, DIN at the latch at
        0.61 and 0.56 ns); make crossings at ss and -40 C.
-     - STATUS16
+     - passes at every corner in run C6 (48 words read right); at ss and -40 C the crossing
+       trim run read every word
    * - 17
      - With representative sizes the delay line's fixed stages after START take longer than
        the word line, so code 0 would clear 50 mV at every corner and the trim would have no
@@ -193,7 +194,8 @@ what was done.
        fixed load SAE fired before the split at tt and ff. A fixed ramp load of 5.4 um by
        0.5 um puts code 0 just under 50 mV at ss. The budget row was corrected.
      - trim at every corner prints the split and the START-to-SAE delay of each code.
-     - STATUS17
+     - passes in run C6: code 0 gives 38.8 mV at ss and misses, the trimmed code is 0 or 1,
+       each step is at most 5.4% of the delay
    * - 18
      - The read-access budget at ss comes to 2.10 ns against the 2.0 ns target on the
        schematic, before the header drop.
@@ -202,7 +204,8 @@ what was done.
        and the sense amplifier's output stage (about 0.6 ns) set it. The specification's
        4.0 ns limit holds with margin.
      - trim at ss, on the drawn column and with ``--schematic``.
-     - STATUS18
+     - open: 2.14 ns at ss in run C6 on the drawn column, 2.13 ns on the schematic, against
+       the 2.0 ns target; the 4.0 ns limit is met
    * - 19
      - The write-energy budget used 45 fF of bitline where the drawn column gives about 52 fF
        (1.20 pJ, not 1.04), and left out the DIN delay (about 0.18 pJ with every bit toggling).
@@ -210,7 +213,7 @@ what was done.
      - The energy bench prints the supply energy of each block group from a metered netlist,
        and the design notes record each attempt to cut it.
      - energy at tt, row write_energy.
-     - STATUS19
+     - open: 3.48 pJ in run C6, listed as out of reach with its attempts
 
 The reviewer checked and found sound the replica current against the cell's at every corner and
 at the crossings, the detector's trip, the step sizes (7 to 9% of the START-to-SAE delay) and

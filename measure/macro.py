@@ -268,6 +268,23 @@ def energy_figures(waves, window, writes, row_cells, supply, period, blocks=None
     return figures
 
 
+def read_energy_figures(waves, window, reads, supply, period, blocks=None):
+    """Supply energy a read over the window, in pJ; every read must give its word.
+
+    With blocks, each block group's share is added as NAME_read_pj.
+    """
+    start, stop = window
+    if not reads:
+        raise WaveError("no read in the read-energy window")
+    correct = sum(word_correct(waves, read, supply, period) for read in reads)
+    energy = -waves.integral("i(vsupply)", start, stop) * supply / len(reads) * 1e12
+    figures = {"read_pj": energy if correct == len(reads) else 99.0, "reads_correct": correct}
+    if blocks is not None:
+        scale = supply / len(reads) * 1e12
+        figures.update(block_figures(block_charges(waves, window, blocks), scale, energy, "read_pj"))
+    return figures
+
+
 def leakage_figures(waves, window, supply, blocks=None):
     """Average supply current over the window, in nA, with VDDP off throughout it.
 

@@ -57,6 +57,18 @@ def test_blocks_split_the_write_energy():
     assert figures["blocks_pj"] == pytest.approx(36.0)
 
 
+def test_blocks_split_the_read_energy():
+    waves, _ = metered_waves()
+    for bit in range(16):
+        waves.vectors[f"v(dout{bit})"] = np.full(waves.time.shape, SUPPLY)
+    reads = [macro.Read(20 * NS, 0xFFFF), macro.Read(30 * NS, 0xFFFF)]
+    figures = macro.read_energy_figures(waves, [20 * NS, 40 * NS], reads, SUPPLY, PERIOD, BLOCKS)
+    assert figures["read_pj"] == pytest.approx(36.0)
+    assert figures["decoder_read_pj"] == pytest.approx(14.4)
+    assert figures["header_read_pj"] == pytest.approx(3.6)
+    assert figures["blocks_read_pj"] == pytest.approx(36.0)
+
+
 def test_blocks_that_miss_part_of_the_supply_fail():
     waves, cells = metered_waves(supply=3.5e-3)
     with pytest.raises(WaveError):

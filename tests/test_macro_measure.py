@@ -314,6 +314,39 @@ def test_energy_of_a_write_that_did_not_land_fails():
     assert macro.energy_figures(waves, [30 * NS, 50 * NS], writes, list(cells), SUPPLY, PERIOD)["write_pj"] == 99.0
 
 
+def read_energy_bench(words, current):
+    bench = Bench()
+    for index, word in enumerate(words):
+        bench.output(edge(index), word, {})
+    bench.extra["i(vsupply)"] = np.where(bench.time < edge(2), -current, -3 * current)
+    return bench.waves()
+
+
+def test_read_energy_is_charge_times_supply_a_read():
+    waves = read_energy_bench([0xFFFF, 0x0000, 0xFFFF, 0x0000], 1e-3)
+    reads = [macro.Read(edge(index), word) for index, word in enumerate([0xFFFF, 0x0000, 0xFFFF, 0x0000])]
+    figures = macro.read_energy_figures(waves, [edge(0), edge(2)], reads[:2], SUPPLY, PERIOD)
+    # 1 mA for 20 ns at 1.2 V over two reads
+    assert figures["read_pj"] == pytest.approx(12.0, rel=1e-3)
+    later = macro.read_energy_figures(waves, [edge(2), edge(4)], reads[2:], SUPPLY, PERIOD)
+    assert later["read_pj"] == pytest.approx(36.0, rel=1e-3)
+    assert later["reads_correct"] == 2
+
+
+def test_read_energy_of_a_wrong_word_fails():
+    waves = read_energy_bench([0xFFFF, 0x0000], 1e-3)
+    reads = [macro.Read(edge(0), 0xFFFF), macro.Read(edge(1), 0x0001)]
+    figures = macro.read_energy_figures(waves, [edge(0), edge(2)], reads, SUPPLY, PERIOD)
+    assert figures["read_pj"] == 99.0
+    assert figures["reads_correct"] == 1
+
+
+def test_read_energy_without_reads_fails():
+    waves = read_energy_bench([0xFFFF], 1e-3)
+    with pytest.raises(WaveError):
+        macro.read_energy_figures(waves, [edge(0), edge(1)], [], SUPPLY, PERIOD)
+
+
 def test_leakage_needs_the_periphery_off():
     time = np.linspace(0, 100 * NS, 101)
     current = np.full(time.shape, -30e-9)
