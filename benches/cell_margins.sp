@@ -65,5 +65,7 @@ alter rhold_qb resistance = 1m
 dc vhold 0 $&supply 2m
 alter rhold_qb resistance = 1e15
 wrdata write_qb_low.data dc5.v(xcell.qb) dc6.v(xcell.q)
+* analysis time for the README's CPU table
+rusage time
 .endc
 .end

@@ -79,5 +79,7 @@ wrdata waves.data i(vsupply) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout
 + i(v.xsram.vmeter_vdd_sequencer) i(v.xsram.vmeter_vddp_decoder)
 + i(v.xsram.vmeter_vddp_delay) i(v.xsram.vmeter_vddp_drivers)
 + i(v.xsram.vmeter_vddp_precharge) i(v.xsram.vmeter_vddp_sense)
+* analysis time for the README's CPU table
+rusage time
 .endc
 .end

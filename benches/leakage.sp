@@ -55,5 +55,7 @@ wrdata waves.data i(vsupply) v(xsram.vddp) v(xsram.sleep) i(v.xsram.vmeter_vdd_c
 + i(v.xsram.vmeter_vdd_delay) i(v.xsram.vmeter_vdd_drivers)
 + i(v.xsram.vmeter_vdd_header) i(v.xsram.vmeter_vdd_precharge)
 + i(v.xsram.vmeter_vdd_sense) i(v.xsram.vmeter_vdd_sequencer)
+* analysis time for the README's CPU table
+rusage time
 .endc
 .end

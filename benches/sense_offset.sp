@@ -134,5 +134,7 @@ if faults eq 0
 else
   echo "error: $&faults trials gave no clean decision, offset not measured"
 end
+* analysis time for the README's CPU table
+rusage time
 .endc
 .end

@@ -74,5 +74,7 @@ wrdata waves.data v(clk) v(xsram.rwl_en_d) v(xsram.sae) v(dout0) v(dout1) v(dout
 + v(xsram.xarray.xcol11.blb) v(xsram.xarray.xcol12.bl) v(xsram.xarray.xcol12.blb)
 + v(xsram.xarray.xcol13.bl) v(xsram.xarray.xcol13.blb) v(xsram.xarray.xcol14.bl)
 + v(xsram.xarray.xcol14.blb) v(xsram.xarray.xcol15.bl) v(xsram.xarray.xcol15.blb)
+* analysis time for the README's CPU table
+rusage time
 .endc
 .end

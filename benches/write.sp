@@ -92,5 +92,7 @@ end
 echo "write_one_ns = $&write_one_ns"
 echo "write_zero_ns = $&write_zero_ns"
 echo "write_ns = $&write_ns"
+* analysis time for the README's CPU table
+rusage time
 .endc
 .end
