@@ -55,12 +55,13 @@ save v(clk) v(xsram.rwl_en_d) v(xsram.sae) v(dout0) v(dout1) v(dout2) v(dout3) v
 + v(xsram.xarray.xcol12.bl) v(xsram.xarray.xcol12.blb) v(xsram.xarray.xcol13.bl)
 + v(xsram.xarray.xcol13.blb) v(xsram.xarray.xcol14.bl) v(xsram.xarray.xcol14.blb)
 + v(xsram.xarray.xcol15.bl) v(xsram.xarray.xcol15.blb)
-* step limit of 0.25 ns, because at the wake-up every gate on VDDP snaps from half the rising rail
+* step limit of 0.1 ns, because at the wake-up every gate on VDDP snaps from half the rising rail
 * to its own at once, and in a write sixteen identical cells flip in the same step
-* a 1 ns limit stopped the march at the wake-up at ss
+* a 1 ns limit stopped the march at the wake-up at ss, and 0.25 ns stopped this deck in its first
+* write at ff with 1.08 V and 85 C
 * start from the discharged state, because the operating point with the supply at 0 V and the
 * host pins already up did not converge within minutes at ss and -40 C
-tran 0.25n 155.0n uic
+tran 0.1n 155.0n uic
 wrdata waves.data v(clk) v(xsram.rwl_en_d) v(xsram.sae) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4)
 + v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12)
 + v(dout13) v(dout14) v(dout15) v(xsram.xarray.xcol0.bl) v(xsram.xarray.xcol0.blb)

@@ -1,9 +1,36 @@
 ebepacketsram datasheet
 =======================
 
-ebepacketsram is a 16-word by 16-bit single-port SRAM macro on IHP SG13G2 (sg13_lv devices) with a
-read-decoupled 9T cell, a data-retaining power-down and a trimmed sense-enable delay. It runs from
-1.08 to 1.32 V and from -40 to 85 C.
+ebepacketsram is a 16-word by 16-bit single-port SRAM macro on IHP SG13G2 (sg13_lv devices) for
+the packet buffer of a low-power radio baseband. It runs from 1.08 to 1.32 V and from -40 to 85 C
+at a 100 MHz clock, keeps its data in power-down with the periphery switched off, and has a
+sense-enable delay trimmed by three pins.
+
+Design
+------
+
+The cell is a fully differential read-decoupled 9T. A write goes through two NMOS access devices
+on WWL. A read pulls BL or BLB down through one of two NMOS read devices, gated by the storage
+nodes, and a footer switched by RWL, so a read never loads a storage node and read stability
+equals hold stability. One word is one row, so a row is written and read whole and no cell is
+half-selected.
+
+A sequencer of kit standard cells samples the host pins at the rising edge of CLK and drives
+the row decoder, the column controls and the power-down order. A static NAND decoder drives the
+word lines, which are clamped low in power-down. Each of the sixteen columns has a PMOS precharge
+and equaliser, a DIN latch with a cross-coupled write driver, a StrongARM sense amplifier and an
+output latch. The sense-enable delay line starts when the decoder's enable reaches the word-line
+gates, and discharges a small ramp through three copies of the cell's read stack, so its delay
+follows the cell's read current. TRIM[2:0] adds binary-weighted MOS load to the ramp.
+
+The array, the sequencer, the clamps, the output isolation and the header gate drivers sit on VDD.
+Every other block sits on VDDP, which a two-step PMOS header (a trickle device, then the main
+device) feeds from VDD. A 10 pF MIM capacitor behind a 10 ohm poly resistor decouples VDD inside
+the macro. The drawn column (sixteen cells, precharge, write driver and sense amplifier) is
+12.9 um by 91.1 um.
+
+.. image:: column_layout.png
+   :width: 30%
 
 Ports
 -----
@@ -44,7 +71,7 @@ Ports
      - high while accesses are accepted
    * - TRIM[2:0]
      - in
-     - sense-enable delay code, static, code 3 before trim, a higher code gives a longer delay
+     - sense-enable delay code, static, a higher code gives a longer delay
    * - VDD, VSS
      - supply
      - 1.08 to 1.32 V
@@ -53,33 +80,242 @@ Operation
 ---------
 
 An access is accepted at a rising edge of CLK where EN is high, PD is low and RDY was already high.
-A read must complete within the high phase of CLK: the falling edge ends the word-line pulse,
-resets the sense amplifiers and starts the precharge, and DOUT holds the word until the next read.
-DIN must hold for 0.3 ns after the rising edge of CLK at the pins. The column data latches close
-about 0.47 ns after the edge at the slow corner, and DIN reaches them through a delay of about
-0.24 ns. Note that a kit flip-flop driving DIN directly can change its output 0.24 ns after the
-edge at the slow corner, so a host that does this needs a delay cell on each DIN. ADDR, EN, WE and
-PD are sampled by the sequencer's flip-flops and need only their hold time. RST_N can be asserted
-at any time, and its release is timed like the other inputs, so it must come from a register
-clocked by CLK or with CLK stopped.
+A read completes within the high phase of CLK. The falling edge ends the word-line pulse, resets
+the sense amplifiers and starts the precharge, and DOUT holds the word until the next read. A
+write latches DIN in the columns at the rising edge and drives the selected row while CLK is high.
+ADDR, EN, WE and PD are sampled by the sequencer's flip-flops. The macro is characterised with a
+10 ns clock of 50% duty.
 
-The rising edge that samples PD high clamps every word line and isolates DOUT, and the falling edge
-of the same cycle switches the periphery rail VDDP off and discharges it. No further clock edge is
-needed. The array stays on VDD and keeps its data. The edge that samples PD low opens the trickle
-header, the next edge opens the main header and raises RDY, and the edge after that serves the
-first access, so the first read data come two cycles plus one read access after the wake-up
-starts. The wake-up limit of 25 ns therefore holds for clock periods of up to about 11 ns (about
-90 MHz and faster). A reset, in power-down or not, leaves the macro in the power-down state, and it
-leaves it through the same wake-up.
+DIN reaches the column latches through a delay of about 0.24 ns at the slow corner, and the latches
+close about 0.47 ns after the edge. A kit flip-flop driving DIN directly can change its output
+0.24 ns after the edge at the slow corner, so a host that does this needs a delay cell on each
+DIN. RST_N can be asserted at any time. Its release is timed like the other inputs, so it must
+come from a register clocked by CLK or arrive with CLK stopped.
 
-The sense-enable delay starts when the decoder's enable reaches the word-line gates. Three copies
-of the cell's read stack discharge a small ramp, so the delay follows the cell's read current over
-process, supply and temperature, and TRIM adds load to the ramp in equal steps, about 7% of the
-delay each. In simulation the trimmed code is the lowest code whose bitline split at sense enable
-reaches 50 mV at that corner. On the tester it is the lowest code that reads the pattern at
-1.08 V, plus one. TRIM is static and may change only while the macro is idle.
+Power-down and wake-up
+----------------------
 
-Characterisation
-----------------
+The rising edge that samples PD high clamps every word line and isolates DOUT, and the falling
+edge of the same cycle switches VDDP off and discharges it. No further clock edge is needed, and
+CLK may stop. The array stays on VDD and keeps its data.
 
-The figures are listed in the README with the view and the run that made each one.
+The edge that samples PD low opens the trickle header (the wake-up starts here), the next edge
+opens the main header and raises RDY, and the edge after that serves the first access. The first
+read data therefore come two clock periods plus one read access after the wake-up starts. A reset,
+in power-down or not, leaves the macro in the power-down state, and it leaves through the same
+wake-up.
+
+Timing
+------
+
+Every figure below names the run that made it and its view. Run C6 is the CI run recorded in the
+README. "Extracted column" means the drawn cell, precharge, write driver, sense amplifier and
+word-line driver from their extracted layouts with the rest of the macro on its schematic and
+estimated wire loads, and the sequencer on the kit's cells. The flow figures come from OpenSTA on
+the routed sequencer (``make flow``), each corner alone with its own parasitics, a 5% derate and
+0.2 ns of clock uncertainty.
+
+.. list-table:: Input timing to the rising edge of CLK
+   :header-rows: 1
+
+   * - Input
+     - Setup (ns)
+     - Hold (ns)
+     - Source
+   * - ADDR[3:0]
+     - 0.69
+     - 0
+     - flow, slow corner (setup) and fast corner (hold); the hold slack is 0.15 ns or more
+   * - WE
+     - 0.95
+     - 0
+     - flow, as above
+   * - EN
+     - 1.55
+     - 0
+     - flow, as above
+   * - PD
+     - 1.62
+     - 0
+     - flow, as above
+   * - RST_N (release)
+     - 6.23
+     - 0
+     - flow; the release is timed against the falling-edge flip-flops, so it may come up to
+       3.77 ns after a rising edge
+   * - DIN[15:0]
+     - 9.7
+     - 0.3
+     - run C6, extracted column; every bench moves DIN 0.3 ns after the previous edge, so no
+       shorter setup was characterised
+
+.. list-table:: Access timing (run C6, extracted column)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+     - Limit
+   * - read access at the trimmed code, CLK to the last DOUT bit (ns)
+     - 1.37
+     - 2.14
+     - 0.91
+     - 1.74
+     - 1.76
+     - at most 4.0
+   * - read access at code 3 (ns)
+     - 1.38
+     - 2.18
+     - 0.93
+     - 1.76
+     - 1.77
+     -
+   * - write, WWL to 90% of VDD on the cell node (ns)
+     - 0.23
+     - 0.39
+     - 0.16
+     - 0.31
+     - 0.29
+     - at most 2.0
+   * - wake-up, trickle header open to the first correct read (ns)
+     - 21.0
+     - 21.6
+     - 20.6
+     - 21.2
+     - 21.3
+     - at most 25
+
+The corners are tt (1.2 V, 27 C), ss (1.08 V, 85 C, worst passives), ff (1.32 V, -40 C, best
+passives), sf (1.08 V, -40 C) and fs (1.08 V, 85 C). Read access is measured with each DOUT
+driving 10 fF and a kit inverter. The wake-up takes two clock periods plus one read access, so the
+25 ns limit holds for clock periods up to 11.4 ns (88 MHz and faster) at the slow corner. At a
+slower clock the wake-up is two periods plus 2.2 ns.
+
+Power
+-----
+
+.. list-table:: Supply energy and current (run C6, extracted column)
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Condition
+     - Limit
+   * - write energy
+     - 3.48 pJ
+     - tt, 100 MHz, every bit toggling
+     - at most 2.5, not met
+   * - read energy
+     - 5.57 pJ
+     - tt, 100 MHz, every DOUT bit toggling
+     -
+   * - power-down current
+     - 32 nA
+     - tt, 27 C, VDDP settled
+     - at most 300 (stretch)
+   * - power-down current
+     - 1921 nA
+     - ff, 85 C
+     - at most 2000 (stretch)
+
+The write energy misses the specification's 2.5 pJ. Its breakdown from the energy bench gives
+precharge 1.07 pJ, decoder and word lines 0.94 pJ, write drivers with their latches and the DIN
+delay 0.75 pJ, sequencer 0.59 pJ and cells 0.08 pJ. The design notes record the attempts to cut
+it. A read costs more than a write, because the read word line stays high for the whole high
+phase and the sense amplifiers, output latches and DOUT loads switch on every bit: sense
+amplifiers and outputs 2.17 pJ, precharge 0.81 pJ, decoder and word lines 0.75 pJ, sequencer
+0.68 pJ, write drivers and latches 0.60 pJ and the delay line 0.54 pJ.
+
+Margins
+-------
+
+.. list-table:: Margins (run C6)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+     - Limit
+   * - read SNM, mean minus 3 sigma of 20 samples, extracted cell (mV)
+     - 451
+     - 423
+     - 475
+     - 432
+     - 379
+     - at least 150
+   * - write margin, mean minus 3 sigma of 20 samples, extracted cell (mV)
+     - 425
+     - 401
+     - 456
+     - 350
+     - 391
+     - at least 150
+   * - sense amplifier offset sigma, 20 samples, extracted amplifier (mV)
+     - 7.3
+     - 7.1
+     - 7.6
+     - 6.2
+     - 7.7
+     - at most 12.5
+   * - bitline split at SAE, trimmed code, extracted column (mV)
+     - 67
+     - 61
+     - 109
+     - 65
+     - 55
+     - at least 50
+   * - bitline split at SAE, code 3, extracted column (mV)
+     - 182
+     - 126
+     - 249
+     - 184
+     - 148
+     -
+
+Read SNM comes from the butterfly curve with RWL high, WWL low and the bitlines precharged, and the
+write margin from the write-mode curves. The split counts the bitline that should fall against
+the other, so a read that goes the wrong way gives a negative split.
+
+.. image:: butterfly_tt.png
+   :width: 45%
+
+Trim
+----
+
+TRIM[2:0] is static and may change only while the macro is idle. Each code step lengthens the
+delay from the decoder's enable to SAE by 4 to 6% (27 to 30 ps at ss). On the tester, take the
+lowest code that reads the pattern at 1.08 V, plus one. In simulation the trimmed code is the
+lowest code whose split at SAE reaches 50 mV, four times the offset sigma limit.
+
+.. list-table:: Trimmed code in simulation (run C6, extracted column)
+   :header-rows: 1
+
+   * - Corner
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - trimmed code
+     - 0
+     - 1
+     - 0
+     - 0
+     - 0
+   * - split at code 0 (mV)
+     - 67
+     - 38.8
+     - 109
+     - 65
+     - 55
+
+MODEL_SECTION
+
+.. image:: trim_tt.png
+   :width: 45%

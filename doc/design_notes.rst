@@ -141,9 +141,9 @@ Step limit at the wake-up
    cells flip in the same step, because corner runs carry no mismatch. With a 1 ns step limit the
    march stepped 310 ps into the wake-up at ss and stopped under every method tried; 0.5 ns was not
    enough at sf, and 0.25 ns stopped a write of the walking ones at sf. The march decks, with the
-   sequencer in d_cosim, limit the step to 0.1 ns; the trim, wake-up and energy decks, with the
-   sequencer on transistors, ran every corner through at 0.25 ns; the leakage deck, in which
-   nothing moves fast once VDDP is off, takes 5 ns. A march at 0.25 ns was tried again to cut its
+   sequencer in d_cosim, and the trim deck limit the step to 0.1 ns. The wake-up deck ran every
+   corner and crossing through at 0.25 ns, and so did the energy deck at tt, its only corner. The
+   leakage deck, in which nothing moves fast once VDDP is off, takes 5 ns. A march at 0.25 ns was tried again to cut its
    CPU (scratch runs at sf, ff and ss on commit dd5273b): the retention part stopped at sf with
    "timestep too small" 116.5 ns into the run, in the walking-ones writes, and took as long at ff
    and ss as at 0.1 ns, so the limit stays.
@@ -181,7 +181,77 @@ Offset bench on ideal bitlines
 
 Output step of the transient
    A 10 ps print step also capped the internal step at 10 ps and doubled the run time of the whole
-   macro. Whole-macro decks print at 1 ns and let the step control choose.
+   macro. Whole-macro decks print at their step limit (0.1 or 0.25 ns) and let the step control
+   choose below it.
+
+Crossings
+---------
+
+``make crossings`` ran each block's shortest bench once at ss and -40 C (1.08 V, worst passives), at
+ff with 1.08 V and 85 C (best passives), and at tt with worst and with best passives, on commit
+c7afaf9 (drawn leaves extracted, the rest on its schematic). Every row held except where noted
+below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - ss, -40 C
+     - ff, 1.08 V, 85 C
+     - tt, worst passives
+     - tt, best passives
+   * - write (ns)
+     - 0.38
+     - 0.24
+     - 0.23
+     - 0.23
+   * - read SNM, mean minus 3 sigma (mV)
+     - 457
+     - 369
+     - 451
+     - 451
+   * - write margin, mean minus 3 sigma (mV)
+     - 397
+     - 366
+     - 425
+     - 425
+   * - offset sigma (mV)
+     - 6.0
+     - 8.0
+     - 7.3
+     - 7.3
+   * - trimmed code, split (mV), read access (ns)
+     - 1, 52.8, 2.14
+     - 0, 84.1, 1.38
+     - 0, 67.1, 1.37
+     - 0, 65.5, 1.37
+   * - split at code 0 (mV)
+     - 30.6
+     - 84.1
+     - 67.1
+     - 65.5
+   * - wake-up (ns)
+     - 21.5
+     - 21.0
+     - 21.0
+     - 21.0
+
+The passives move only the kit's resistors and MIM capacitors, which the macro uses for its
+decoupling and the damping resistor beside it, so the two tt columns differ a little in trim alone.
+
+Offset trial on the offset itself
+   At ss and -40 C one of the 160 bisection trials left the latch between its levels when SAE
+   fell, and the bench counted the run as failed. That trial's split lay on the amplifier's
+   offset, where the latch is metastable, so it carries the answer rather than a fault. The bench
+   now takes such a trial's level as its decision and fails a run only when a second trial is
+   undecided, since every later trial lies at least one step from the offset. It prints
+   undecided_trials.
+
+Trim at ff with 1.08 V and 85 C
+   The trim deck stopped with "timestep too small" at the package node 0.85 ns after the edge of
+   its first write, at a 0.25 ns step limit. With the march's 0.1 ns limit it ran through (scratch
+   run on commit c7afaf9, the figures above), so the trim deck now takes 0.1 ns as well. Its CPU
+   time at the CI corners is about the same, as it was for the march.
 
 Energy
 ------
