@@ -6,9 +6,9 @@ JOBS ?= 4
 SIGNOFF := signoff
 
 NETLISTS := cells/column.spice cells/array.spice cells/ebepacketsram.spice cells/ebepacketsram_metered.spice
-DECKS := $(addprefix build/benches/,march_patterns.sp march_retention.sp trim.sp wakeup.sp energy.sp leakage.sp)
+DECKS := $(addprefix build/benches/,march_patterns.sp march_retention.sp trim.sp model_access.sp model_path.sp wakeup.sp energy.sp leakage.sp)
 
-.PHONY: all views netlists decks test pytest signoff march crossings clean
+.PHONY: all views netlists decks test pytest signoff march crossings model model-parameters clean
 
 all: views
 	@for bench in write trim; do \
@@ -44,6 +44,14 @@ signoff:
 
 march: views
 	$(SIGNOFF) sim $(CONFIG) march --corner $(CORNER) --out build/make/march
+
+# the read model from the committed parameter table, model/parameters.json
+model:
+	$(PYTHON) model/table.py
+
+# the table again from the model bench's runs of the last whole sign-off run
+model-parameters:
+	$(PYTHON) model/table.py --gather
 
 # each block's shortest bench at the crossings of the specification's ranges, outside CI
 CROSSING_CORNERS := ss_cold ff_hot_low tt_wcs tt_bcs

@@ -1,0 +1,135 @@
+import math
+
+WORD_BITS = 16
+TRIM_CODES = 8
+
+# kit matching coefficients for sg13_lv devices, threshold sigma times sqrt(W L), in V um.
+# Taken from the ngspice mismatch parameters of the kit's SG13G2_dev model library (PSP 103.6),
+# delvto_mm of sg13g2_lv_nmos and sg13g2_lv_pmos, which the library divides by sqrt(W L m) in um2.
+THRESHOLD_MATCHING = {"nmos": 3.9e-3, "pmos": 2.2e-3}
+# below a few mV the offset decides the read and the log law of the regeneration no longer holds
+RESOLUTION_FLOOR_V = 0.005
+
+
+class ModelError(ValueError):
+    pass
+
+
+def finite(name, value, positive=False):
+    if value is None or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ModelError(f"{name} is {value!r}, not a number")
+    if positive and value <= 0:
+        raise ModelError(f"{name} is {value:g}, not positive")
+    return float(value)
+
+
+def access_time(start, sense_delay, resolution, output):
+    """Clock to DOUT: clock to the delay line's start, its delay, the StrongARM's resolution and
+    the output stage, in seconds."""
+    parts = {"start": start, "sense_delay": sense_delay, "resolution": resolution, "output": output}
+    return sum(finite(name, value, positive=True) for name, value in parts.items())
+
+
+def split(current, capacitance, sense_delay, wordline_delay):
+    """Bitline split at SAE, in volts: the read current over the time from RWL to SAE.
+
+    Both delays count from the delay line's start, so a word line later than SAE gives no split.
+    """
+    current = finite("read current", current, positive=True)
+    capacitance = finite("bitline capacitance", capacitance, positive=True)
+    window = finite("sense delay", sense_delay, positive=True) - finite("word-line delay", wordline_delay)
+    return max(window, 0.0) * current / capacitance
+
+
+def q_function(x):
+    return 0.5 * math.erfc(x / math.sqrt(2))
+
+
+def column_failure(split_v, offset_mean, offset_sigma):
+    """Chance that one column reads wrong: the offset, centred on its systematic part, exceeds the split."""
+    split_v = finite("split", split_v)
+    sigma = finite("offset sigma", offset_sigma, positive=True)
+    return q_function((split_v - abs(finite("offset mean", offset_mean))) / sigma)
+
+
+def word_failure(column_probability, bits=WORD_BITS):
+    p = finite("column failure", column_probability)
+    if not 0 <= p <= 1:
+        raise ModelError(f"column failure {p:g} is not a probability")
+    return -math.expm1(bits * math.log1p(-p)) if p < 1 else 1.0
+
+
+def device_sigma(kind, width, length):
+    """Threshold sigma of one device, in volts, from the kit's matching coefficient."""
+    if kind not in THRESHOLD_MATCHING:
+        raise ModelError(f"no matching coefficient for '{kind}'")
+    area = finite("width", width, positive=True) * finite("length", length, positive=True) * 1e12
+    return THRESHOLD_MATCHING[kind] / math.sqrt(area)
+
+
+def offset_sigma(groups):
+    """Input offset sigma, in volts, from each device group's sensitivity.
+
+    Each group is a set of matched fingers that share one gate and one drain: sensitivity is the
+    input offset per volt of threshold shift on all of them together, count is the number of
+    fingers, and kind, width and length are those of one finger. The fingers draw independently,
+    so a group adds sensitivity squared times the finger sigma squared over the count.
+    """
+    if not groups:
+        raise ModelError("no device groups")
+    total = 0.0
+    for group in groups:
+        count = group["count"]
+        if not isinstance(count, int) or count < 1:
+            raise ModelError(f"group {group.get('name')} has {count!r} fingers")
+        sigma = device_sigma(group["kind"], group["width"], group["length"])
+        total += (finite("sensitivity", group["sensitivity"]) * sigma) ** 2 / count
+    return math.sqrt(total)
+
+
+def resolution_time(split_v, reference_split, reference_time, time_constant):
+    """StrongARM decision time at a split, from one measured point and the regeneration constant."""
+    split_v = finite("split", split_v, positive=True)
+    reference = finite("reference split", reference_split, positive=True)
+    return (finite("reference time", reference_time, positive=True)
+            + finite("time constant", time_constant) * math.log(reference / split_v))
+
+
+def regeneration_constant(small_split, small_time, large_split, large_time):
+    """Regeneration time constant from decision times at two splits."""
+    small = finite("small split", small_split, positive=True)
+    large = finite("large split", large_split, positive=True)
+    if not large > small:
+        raise ModelError("the large split must exceed the small one")
+    return (finite("small-split time", small_time) - finite("large-split time", large_time)) / math.log(large / small)
+
+
+def predict(parameters, code):
+    """Split, access, and column and word failure at one trim code, from one corner's parameters."""
+    if code not in range(TRIM_CODES):
+        raise ModelError(f"code {code!r} is not 0 to {TRIM_CODES - 1}")
+    try:
+        delay = parameters["sense_delay"][code]
+        split_v = split(parameters["read_current"], parameters["bitline_capacitance"], delay,
+                        parameters["wordline_delay"])
+        resolving = max(split_v, RESOLUTION_FLOOR_V)
+        resolution = resolution_time(resolving, parameters["resolution_split"], parameters["resolution_time"],
+                                     parameters["regeneration_constant"])
+        access = access_time(parameters["start_delay"], delay, resolution, parameters["output_delay"])
+        column = column_failure(split_v, parameters["offset_mean"], parameters["offset_sigma"])
+    except (KeyError, IndexError, TypeError) as error:
+        raise ModelError(f"parameter missing: {error}") from None
+    return {"code": code, "split": split_v, "access": access, "resolution": resolution,
+            "column_failure": column, "word_failure": word_failure(column)}
+
+
+def error_percent(model, simulated):
+    return abs(finite("model", model) - finite("simulated", simulated, positive=True)) / simulated * 100
+
+
+def worst_error(pairs):
+    """The largest error of (model, simulated) pairs, with the pair it came from."""
+    if not pairs:
+        raise ModelError("no access to compare")
+    return max(((error_percent(model, simulated), (model, simulated)) for model, simulated in pairs),
+               key=lambda item: item[0])
