@@ -162,6 +162,41 @@ Output step of the transient
    A 10 ps print step also capped the internal step at 10 ps and doubled the run time of the whole
    macro. Whole-macro decks print at 1 ns and let the step control choose.
 
+Model
+-----
+
+Offset sigma without samples
+   The model takes the sense amplifier's offset sigma from deterministic threshold shifts. Each
+   matched group of the extracted amplifier gets a 20 mV shift through a source in series with its
+   gates, the bisection of the offset bench finds the offset that it moves, and the sensitivities
+   are combined with the threshold matching coefficients of the kit's SG13G2_dev model library
+   (PSP 103.6), 3.9 mV um for sg13_lv_nmos and 2.2 mV um for sg13_lv_pmos. The sensitivities were
+   0.99 for the input pair, 0.77 to 0.79 for the cross-coupled NMOS and 0.08 to 0.09 for the
+   cross-coupled PMOS. The computed sigma is 7.95 mV at tt and 7.83 mV at ss (runs M1 and M2,
+   ``signoff sim signoff/ebepacketsram.toml model`` at each corner on commit 7ce0d5e). The
+   sense_offset row gave 7.30 mV at tt over its 20 samples (run S1, ``signoff sim`` of that bench at
+   tt), so the computed figure lies 9% above it at tt. The library's current-factor and
+   width and length terms are left out of the computed figure. No sense_offset run was made at ss,
+   ff, sf or fs, and the model bench has not been run at ff, sf or fs.
+
+Ramp not recharged between delay pulses
+   The first delay-line deck pulsed the enable every 4 ns and read the same delay at codes 4 to 7
+   at ss, because 1.5 ns of low enable did not recharge the ramp with its trim loads through the
+   0.6 um precharge device. The pulses are 5 ns apart with 3 ns low.
+
+Read-current cell at its metastable point
+   An operating point with a nodeset on the storage nodes settled the read-current cell at 0.51 V
+   on both nodes and read 2 uA. The cell now starts from an initial condition and the current is
+   taken at the end of a short transient (61 uA at ss).
+
+Split above the whole-macro split
+   The model's split (read current from RWL at 50% to SAE, over the bitline capacitance) is
+   227 mV at code 0 at ss, while the whole-macro trim runs read about 43 mV there. Over the first
+   part of that window the footer is still turning on, so a constant full read current from the
+   word line's midpoint overstates the charge. The access figures do not depend on it, but the
+   model's failure probabilities at low codes are optimistic until the split counts from a later
+   point of the word line.
+
 Energy
 ------
 
