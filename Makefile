@@ -8,7 +8,7 @@ SIGNOFF := signoff
 NETLISTS := cells/column.spice cells/array.spice cells/ebepacketsram.spice cells/ebepacketsram_metered.spice
 DECKS := $(addprefix build/benches/,march_patterns.sp march_retention.sp trim.sp model_access.sp model_path.sp wakeup.sp energy.sp leakage.sp)
 
-.PHONY: all views netlists decks test pytest signoff march crossings model model-parameters clean
+.PHONY: all views netlists decks test pytest signoff march crossings model model-runs model-parameters clean
 
 all: views
 	@for bench in write trim; do \
@@ -45,13 +45,18 @@ signoff:
 march: views
 	$(SIGNOFF) sim $(CONFIG) march --corner $(CORNER) --out build/make/march
 
+# the model bench at every corner, one corner at a time because each run holds two ngspice jobs
+MODEL_RUNS := build/model/runs
+model-runs: views
+	$(SIGNOFF) sim $(CONFIG) model --corner tt,ss,ff,sf,fs -j 1 --out $(MODEL_RUNS)
+
 # the read model from the committed parameter table, model/parameters.json
 model:
 	$(PYTHON) model/table.py
 
-# the table again from the model bench's runs of the last whole sign-off run
+# the table again from the bench folders of model-runs
 model-parameters:
-	$(PYTHON) model/table.py --gather
+	$(PYTHON) model/table.py --gather $(MODEL_RUNS)/spec/model
 
 # each block's shortest bench at the crossings of the specification's ranges, outside CI
 CROSSING_CORNERS := ss_cold ff_hot_low tt_wcs tt_bcs

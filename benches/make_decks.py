@@ -22,6 +22,7 @@ WAKE_ROW = 9
 WAKE_WORD = 0xC3A5
 # the model's access check reads two rows that power up holding inverse words
 MODEL_CODES = (3, 7)
+MODEL_TAIL_NS = 0.5
 ENERGY_ROW = 3
 ENERGY_WRITES = 4
 LEAKAGE_SETTLE_NS = 2000.0
@@ -175,6 +176,11 @@ def trim():
     return deck, ["v(clk)", "v(xsram.rwl_en_d)", "v(xsram.sae)"] + douts() + bitlines()
 
 
+def model_stop(last_edge):
+    # the model's decks stop just after the last read's word is sampled, half a period after its edge
+    return last_edge + st.PERIOD_NS / 2 + MODEL_TAIL_NS
+
+
 def model_access():
     """A short whole-macro run for the model's check: power-up, then reads at two codes.
 
@@ -188,8 +194,8 @@ def model_access():
     power_up(deck.host)
     deck.read(first, checkerboard(first))
     deck.read(second, checkerboard(second), checkerboard(first), MODEL_CODES[0], trim=MODEL_CODES[0])
-    deck.read(first, checkerboard(first), checkerboard(second), MODEL_CODES[1], trim=MODEL_CODES[1])
-    return deck, ["v(clk)", "v(xsram.rwl_en_d)", "v(xsram.sae)"] + douts()
+    last = deck.read(first, checkerboard(first), checkerboard(second), MODEL_CODES[1], trim=MODEL_CODES[1])
+    return deck, ["v(clk)", "v(xsram.rwl_en_d)", "v(xsram.sae)"] + douts(), model_stop(last)
 
 
 class PathDeck(Deck):
@@ -234,8 +240,8 @@ def model_path():
     first, second = TRIM_ROWS
     power_up(deck.host)
     deck.read(first, None)
-    deck.read(second, None, None, MODEL_CODES[0], trim=MODEL_CODES[0])
-    return deck, ["v(clk)", "v(rwl_en_d)"]
+    last = deck.read(second, None, None, MODEL_CODES[0], trim=MODEL_CODES[0])
+    return deck, ["v(clk)", "v(rwl_en_d)"], model_stop(last)
 
 
 def wakeup():

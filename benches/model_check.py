@@ -11,6 +11,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -34,6 +36,14 @@ RESOLUTION_SPLITS_V = (0.05, 0.2)
 # delay-line deck: one enable pulse a code
 DELAY_PERIOD_NS = 5.0
 DELAY_FIRST_NS = 1.0
+# word line sampled from the enable copy until past the longest sense delay
+WORDLINE_STEP_NS = 0.01
+WORDLINE_SAMPLES = 201
+# precharge counts as released when its control is within 10 % of the rail
+RELEASE_SHARE = 0.9
+# read-current deck: RWL ramp and the levels kept from it
+CURRENT_RAMP_NS = (2.0, 7.0)
+CURRENT_POINTS = 45
 
 # the sense amplifier's matched groups, each found in the extracted netlist by its gate and channel
 GROUPS = {
@@ -291,17 +301,35 @@ def start_delays(folder, supply):
 
 
 def line_delays(folder, supply):
-    """The delay line's delay at each code and the word line's, both from the decoder's enable copy."""
+    """The delay line's delay at each code, the word line's delay and the precharge release, all from
+    the decoder's enable copy, with the word line's waveform averaged over the pulses."""
     waves = read_waves(folder / "waves.data")
     half = supply / 2
-    sense, wordline = [], []
+    sense, wordline, release, shapes = [], [], [], []
+    offsets = np.arange(WORDLINE_SAMPLES) * WORDLINE_STEP_NS * NS
     for code in range(read.TRIM_CODES):
         start = (DELAY_FIRST_NS + DELAY_PERIOD_NS * code) * NS
         enable = crossing(waves, "v(rwl_en_d)", half, start, start + DELAY_PERIOD_NS * NS / 2, +1)
         stop = start + DELAY_PERIOD_NS * NS * 0.6
         sense.append(crossing(waves, "v(sae)", half, enable, stop, +1) - enable)
         wordline.append(crossing(waves, "v(rwl0)", half, enable, stop, +1) - enable)
-    return sense, wordline
+        release.append(crossing(waves, "v(pre_n_col)", RELEASE_SHARE * supply, enable - 0.5 * NS, stop, +1) - enable)
+        shapes.append([waves.at("v(rwl0)", enable + offset) for offset in offsets])
+    shape = np.mean(shapes, axis=0)
+    wave = [[float(offset), float(level)] for offset, level in zip(offsets, shape)]
+    return sense, wordline, release, wave
+
+
+def cell_current(folder, supply):
+    """Read current of the cell against its word-line level, from the slow RWL ramp."""
+    waves = read_waves(folder / "cell_current.data")
+    inside = (waves.time >= CURRENT_RAMP_NS[0] * NS) & (waves.time <= CURRENT_RAMP_NS[1] * NS)
+    level, current = waves["v(rwl)"][inside], waves["cell_current"][inside]
+    if level.size < CURRENT_POINTS or np.any(np.diff(level) < 0) or level[0] > 0.01 * supply \
+            or level[-1] < 0.99 * supply:
+        raise BenchError("the word-line ramp of the read-current deck does not rise from 0 to the supply")
+    levels = np.linspace(0.0, supply, CURRENT_POINTS)
+    return [[float(value), float(np.interp(value, level, current))] for value in levels]
 
 
 def resolution(folder, split_v, supply):
@@ -324,7 +352,10 @@ def resolution(folder, split_v, supply):
 
 
 def macro_access(folder, supply):
-    """Clock to the last DOUT bit, and clock to the enable copy, of each coded read of the whole macro."""
+    """Clock to the last DOUT bit, and clock to the enable copy, of each coded read of the whole macro.
+
+    The access is None for a read that returned a wrong word or left a bit unmoved.
+    """
     period, reads = schedule("model_access")
     waves = read_waves(folder / "waves.data")
     results = {}
@@ -333,8 +364,6 @@ def macro_access(folder, supply):
             continue
         item = macro.Read(entry["edge_ns"] * NS, entry["word"], entry["previous"], entry["code"])
         access = macro.access_time(waves, item, supply, period)
-        if access is None:
-            raise BenchError(f"the read at code {item.code} gave a wrong word or a bit that did not toggle")
         clock = crossing(waves, "v(clk)", supply / 2, item.edge - period / 4, item.edge + period / 4, +1)
         enable = crossing(waves, "v(xsram.rwl_en_d)", supply / 2, clock, item.edge + period / 2, +1)
         sense = crossing(waves, "v(xsram.sae)", supply / 2, enable, item.edge + period / 2, +1)
@@ -376,7 +405,8 @@ def main():
         small_time, _ = resolution(folder / "sense", small, supply)
         large_time, output_large = resolution(folder / "sense", large, supply)
         output = max(output_large, resolution(folder / "sense", small, supply)[1])
-        sense_delay, wordline = line_delays(folder / "delay", supply)
+        sense_delay, wordline, release, wave = line_delays(folder / "delay", supply)
+        current_curve = cell_current(folder / "column", supply)
         starts = start_delays(folder / "path", supply)
         simulated = macro_access(folder / "macro", supply)
     except (BenchError, WaveError, OSError, read.ModelError) as error:
@@ -386,7 +416,9 @@ def main():
     parameters = {
         "corner": os.environ.get("SIGNOFF_CORNER", ""), "supply": supply,
         "read_current": column["read_current_a"], "bitline_capacitance": column["bitline_f"],
-        "start_delay": sum(starts) / len(starts), "wordline_delay": sum(wordline) / len(wordline),
+        "cell_current": current_curve, "start_delay": sum(starts) / len(starts),
+        "wordline_delay": sum(wordline) / len(wordline), "wordline": wave,
+        "precharge_release": sum(release) / len(release),
         "sense_delay": sense_delay, "resolution_split": large, "resolution_time": large_time,
         "regeneration_constant": read.regeneration_constant(small, small_time, large, large_time),
         "output_delay": output, "offset_mean": offsets["offset_baseline_mv"] * 1e-3,
@@ -395,17 +427,19 @@ def main():
     try:
         predictions = {code: read.predict(parameters, code) for code in range(read.TRIM_CODES)}
         pairs = {code: (predictions[code]["access"], values["access"]) for code, values in simulated.items()}
+        failed = [code for code, (_, access) in pairs.items() if access is None]
         error, _ = read.worst_error(list(pairs.values()))
     except read.ModelError as failure:
         print(f"model: {failure}", file=sys.stderr)
         return 1
     (folder / "model_parameters.json").write_text(json.dumps(parameters, indent=1) + "\n")
 
-    figures = {"access_error_pct": error}
+    figures = {"access_error_pct": error, "failed_reads": len(failed)}
     for code, (model_access, simulated_access) in sorted(pairs.items()):
         figures[f"access_model_code{code}_ns"] = model_access / NS
-        figures[f"access_sim_code{code}_ns"] = simulated_access / NS
-        figures[f"access_error_code{code}_pct"] = read.error_percent(model_access, simulated_access)
+        if simulated_access is not None:
+            figures[f"access_sim_code{code}_ns"] = simulated_access / NS
+        figures[f"access_error_code{code}_pct"] = read.pair_error((model_access, simulated_access))
         figures[f"start_sim_code{code}_ns"] = simulated[code]["start"] / NS
         figures[f"sense_delay_sim_code{code}_ns"] = simulated[code]["sense_delay"] / NS
     figures.update({
@@ -413,6 +447,8 @@ def main():
         "bitline_ff": parameters["bitline_capacitance"] * 1e15,
         "start_ns": parameters["start_delay"] / NS,
         "wordline_ns": parameters["wordline_delay"] / NS,
+        "precharge_release_ns": parameters["precharge_release"] / NS,
+        "split_origin_ns": predictions[0]["origin"] / NS,
         "resolution_ns": large_time / NS,
         "regeneration_ps": parameters["regeneration_constant"] * 1e12,
         "output_ns": output / NS,

@@ -2,10 +2,13 @@ read current and bitline capacitance of the drawn column
 
 Vdd vdd 0 {vdd}
 
-* read current, one cell holding 1 with RWL high and both bitlines at the precharge level
+* read current, one cell holding 1 with both bitlines at the precharge level, against RWL
+* RWL ramps over 5 ns and then stays high. The footer must first discharge its own node, so a faster
+* ramp reads a lower current near the threshold (by 0.9 uA at 0.5 V at ss with a 3 ns ramp)
 Vread_bl read_bl 0 {vdd}
 Vread_blb read_blb 0 {vdd}
-Xread read_bl read_blb 0 vdd vdd 0 bitcell
+Vrwl rwl 0 pwl(0 0 2n 0 7n {vdd})
+Xread read_bl read_blb 0 rwl vdd 0 bitcell
 .ic v(xread.q)={vdd} v(xread.qb)=0
 
 * bitline capacitance, the column's leaves idle in the state of a read: word lines low,
@@ -43,7 +46,9 @@ Cdout dout 0 10f
 
 .control
 set num_threads=1
-tran 5p 2n
+set wr_singlescale
+set wr_vecnames
+tran 5p 8n
 let current = -i(vread_blb)[length(time) - 1]
 let leak = -i(vread_bl)[length(time) - 1]
 let q_level = v(xread.q)[length(time) - 1]
@@ -53,5 +58,7 @@ echo "read_current_a = $&current"
 echo "read_leak_a = $&leak"
 echo "read_q_v = $&q_level"
 echo "bitline_f = $&capacitance"
+let cell_current = -i(vread_blb)
+wrdata cell_current.data v(rwl) cell_current
 .endc
 .end

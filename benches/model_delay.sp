@@ -13,6 +13,12 @@ Renable enable_source enable_in 200
 Xenable_buffer rwl_en enable_in vdd 0 sg13g2_buf_2
 Xenable rwl_en rwl_en_d vdd vdd 0 decoder_enable
 
+* precharge release as the decoder builds it, PRE_N rising with the enable, its own copy of the
+* predecode path and the column control with the write inputs low, loaded by the sixteen precharge leaves
+Xprecharge_buffer pre_n enable_in vdd 0 sg13g2_buf_2
+Xprecharge_enable pre_n pre_n_d vdd vdd 0 decoder_enable
+Xprecharge_control deselect pre_n_d deselect pre_n_col vdd vdd 0 decoder_or3
+
 * trim code moves while the enable is low
 Vtrim0 trim0_source 0 pwl(0 0 5.20n 0 5.30n {vdd} 10.20n {vdd} 10.30n 0 15.20n 0 15.30n {vdd} 20.20n {vdd} 20.30n 0 25.20n 0 25.30n {vdd} 30.20n {vdd} 30.30n 0 35.20n 0 35.30n {vdd})
 Rtrim0 trim0_source trim0 200
@@ -61,6 +67,25 @@ Cwire_wwl0 wwl0 0 40f
 
 Xdelay rwl_en_d trim0 trim1 trim2 sae vdd vdd 0 delay_line
 
+* the column precharge on its control line, bitlines at the precharge level
+Xprecharge0 vdd vdd pre_n_col deselect vdd vdd 0 precharge
+Xprecharge1 vdd vdd pre_n_col deselect vdd vdd 0 precharge
+Xprecharge2 vdd vdd pre_n_col deselect vdd vdd 0 precharge
+Xprecharge3 vdd vdd pre_n_col deselect vdd vdd 0 precharge
+Xprecharge4 vdd vdd pre_n_col deselect vdd vdd 0 precharge
+Xprecharge5 vdd vdd pre_n_col deselect vdd vdd 0 precharge
+Xprecharge6 vdd vdd pre_n_col deselect vdd vdd 0 precharge
+Xprecharge7 vdd vdd pre_n_col deselect vdd vdd 0 precharge
+Xprecharge8 vdd vdd pre_n_col deselect vdd vdd 0 precharge
+Xprecharge9 vdd vdd pre_n_col deselect vdd vdd 0 precharge
+Xprecharge10 vdd vdd pre_n_col deselect vdd vdd 0 precharge
+Xprecharge11 vdd vdd pre_n_col deselect vdd vdd 0 precharge
+Xprecharge12 vdd vdd pre_n_col deselect vdd vdd 0 precharge
+Xprecharge13 vdd vdd pre_n_col deselect vdd vdd 0 precharge
+Xprecharge14 vdd vdd pre_n_col deselect vdd vdd 0 precharge
+Xprecharge15 vdd vdd pre_n_col deselect vdd vdd 0 precharge
+Cwire_pre_n_col pre_n_col 0 40f
+
 * SAE into the sixteen sense amplifiers and the wire; each sees a full split, so it resolves at once
 Xiso iso vdd 0 sg13g2_tielo
 Xsense0 vdd 0 sae iso dout0 vdd vdd 0 sense_amp
@@ -91,8 +116,8 @@ Cwire_sae sae 0 40f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(rwl_en) v(rwl_en_d) v(sae) v(rwl0)
+save v(rwl_en) v(rwl_en_d) v(sae) v(rwl0) v(pre_n_col)
 tran 0.25n 41n
-wrdata waves.data v(rwl_en) v(rwl_en_d) v(sae) v(rwl0)
+wrdata waves.data v(rwl_en) v(rwl_en_d) v(sae) v(rwl0) v(pre_n_col)
 .endc
 .end

@@ -9,6 +9,10 @@ TRIM_CODES = 8
 THRESHOLD_MATCHING = {"nmos": 3.9e-3, "pmos": 2.2e-3}
 # below a few mV the offset decides the read and the log law of the regeneration no longer holds
 RESOLUTION_FLOOR_V = 0.005
+READ_THRESHOLD_SHARE = 0.01
+# a whole-macro read that returns a wrong word, or leaves a bit unmoved, has no access time and
+# counts as an access error of 100 %
+FAILED_READ_ERROR_PCT = 100.0
 
 
 class ModelError(ValueError):
@@ -30,15 +34,75 @@ def access_time(start, sense_delay, resolution, output):
     return sum(finite(name, value, positive=True) for name, value in parts.items())
 
 
-def split(current, capacitance, sense_delay, wordline_delay):
-    """Bitline split at SAE, in volts: the read current over the time from RWL to SAE.
+def curve(name, points):
+    """Checked (x, y) points of a piecewise-linear curve, x rising."""
+    if not isinstance(points, (list, tuple)) or len(points) < 2:
+        raise ModelError(f"{name} needs at least two points")
+    checked = []
+    for point in points:
+        if not isinstance(point, (list, tuple)) or len(point) != 2:
+            raise ModelError(f"{name}: {point!r} is not an (x, y) pair")
+        checked.append((finite(name, point[0]), finite(name, point[1])))
+    if any(later[0] <= earlier[0] for earlier, later in zip(checked, checked[1:])):
+        raise ModelError(f"{name}: x does not rise")
+    return checked
 
-    Both delays count from the delay line's start, so a word line later than SAE gives no split.
+
+def interpolate(points, x):
+    """Value of a piecewise-linear curve at x, held flat beyond its ends."""
+    if x <= points[0][0]:
+        return points[0][1]
+    for (x0, y0), (x1, y1) in zip(points, points[1:]):
+        if x <= x1:
+            return y0 + (y1 - y0) * (x - x0) / (x1 - x0)
+    return points[-1][1]
+
+
+def read_threshold(cell_current):
+    """Word-line level at which the cell draws 1 % of its full read current."""
+    points = curve("cell current", cell_current)
+    target = READ_THRESHOLD_SHARE * max(current for _, current in points)
+    for (v0, i0), (v1, i1) in zip(points, points[1:]):
+        if i0 < target <= i1:
+            return v0 + (v1 - v0) * (target - i0) / (i1 - i0)
+    raise ModelError("the cell current never rises through its threshold share")
+
+
+def split_origin(wordline, cell_current, precharge_release):
+    """Time from the delay line's start at which the bitline starts to move.
+
+    That is the word line crossing the read threshold at the far cell, or the precharge release
+    if it comes later, because the precharge devices hold the bitlines up until then.
     """
-    current = finite("read current", current, positive=True)
+    wave = curve("word line", wordline)
+    threshold = read_threshold(cell_current)
+    crossing = None
+    for (t0, v0), (t1, v1) in zip(wave, wave[1:]):
+        if v0 < threshold <= v1:
+            crossing = t0 + (t1 - t0) * (threshold - v0) / (v1 - v0)
+            break
+    if crossing is None:
+        raise ModelError("the word line never crosses the read threshold")
+    return max(crossing, finite("precharge release", precharge_release))
+
+
+def split(wordline, cell_current, capacitance, origin, sense_delay):
+    """Bitline split at SAE, in volts.
+
+    The cell current follows the word line as the footer turns on, so the charge is the integral
+    of the current at the word line's level from the origin to SAE, taken over the word-line samples.
+    """
+    wave = curve("word line", wordline)
+    points = curve("cell current", cell_current)
     capacitance = finite("bitline capacitance", capacitance, positive=True)
-    window = finite("sense delay", sense_delay, positive=True) - finite("word-line delay", wordline_delay)
-    return max(window, 0.0) * current / capacitance
+    origin = finite("split origin", origin)
+    stop = finite("sense delay", sense_delay, positive=True)
+    if stop <= origin:
+        return 0.0
+    times = [origin] + [t for t, _ in wave if origin < t < stop] + [stop]
+    currents = [interpolate(points, interpolate(wave, t)) for t in times]
+    charge = sum((t1 - t0) * (i0 + i1) / 2 for t0, t1, i0, i1 in zip(times, times[1:], currents, currents[1:]))
+    return charge / capacitance
 
 
 def q_function(x):
@@ -110,8 +174,9 @@ def predict(parameters, code):
         raise ModelError(f"code {code!r} is not 0 to {TRIM_CODES - 1}")
     try:
         delay = parameters["sense_delay"][code]
-        split_v = split(parameters["read_current"], parameters["bitline_capacitance"], delay,
-                        parameters["wordline_delay"])
+        origin = split_origin(parameters["wordline"], parameters["cell_current"], parameters["precharge_release"])
+        split_v = split(parameters["wordline"], parameters["cell_current"], parameters["bitline_capacitance"],
+                        origin, delay)
         resolving = max(split_v, RESOLUTION_FLOOR_V)
         resolution = resolution_time(resolving, parameters["resolution_split"], parameters["resolution_time"],
                                      parameters["regeneration_constant"])
@@ -119,7 +184,7 @@ def predict(parameters, code):
         column = column_failure(split_v, parameters["offset_mean"], parameters["offset_sigma"])
     except (KeyError, IndexError, TypeError) as error:
         raise ModelError(f"parameter missing: {error}") from None
-    return {"code": code, "split": split_v, "access": access, "resolution": resolution,
+    return {"code": code, "origin": origin, "split": split_v, "access": access, "resolution": resolution,
             "column_failure": column, "word_failure": word_failure(column)}
 
 
@@ -127,9 +192,14 @@ def error_percent(model, simulated):
     return abs(finite("model", model) - finite("simulated", simulated, positive=True)) / simulated * 100
 
 
+def pair_error(pair):
+    """Error of one (model, simulated) pair, where a read with no simulated access counts as failed."""
+    model, simulated = pair
+    return FAILED_READ_ERROR_PCT if simulated is None else error_percent(model, simulated)
+
+
 def worst_error(pairs):
     """The largest error of (model, simulated) pairs, with the pair it came from."""
     if not pairs:
         raise ModelError("no access to compare")
-    return max(((error_percent(model, simulated), (model, simulated)) for model, simulated in pairs),
-               key=lambda item: item[0])
+    return max(((pair_error(pair), pair) for pair in pairs), key=lambda item: item[0])

@@ -14,7 +14,7 @@ from model import read  # noqa: E402
 
 CORNERS = ["tt", "ss", "ff", "sf", "fs"]
 PARAMETERS = ROOT / "model" / "parameters.json"
-RUNS = ROOT / "build" / "signoff" / "ebepacketsram" / "spec" / "model"
+RUNS = ROOT / "build" / "model" / "runs" / "spec" / "model"
 OUT = ROOT / "build" / "model"
 
 
