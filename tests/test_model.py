@@ -16,10 +16,18 @@ from model import read, table  # noqa: E402
 NS = 1e-9
 
 
+# word line high 0.1 ns after the start, cell current flat at 25 uA above 0.6 V
+STEP_WORDLINE = [[0.0, 0.0], [0.1 * NS, 1.2], [2.0 * NS, 1.2]]
+FLAT_CURRENT = [[0.0, 0.0], [0.6, 25e-6], [1.2, 25e-6]]
+# word line rising 1 V in 1 ns, cell current 50 uA a volt
+RAMP_WORDLINE = [[0.0, 0.0], [1.0 * NS, 1.0], [2.0 * NS, 1.0]]
+LINEAR_CURRENT = [[0.0, 0.0], [1.0, 50e-6]]
+
+
 def parameters():
     return {
-        "read_current": 25e-6, "bitline_capacitance": 50e-15,
-        "start_delay": 0.9 * NS, "wordline_delay": 0.2 * NS,
+        "cell_current": FLAT_CURRENT, "wordline": STEP_WORDLINE, "precharge_release": 0.2 * NS,
+        "bitline_capacitance": 50e-15, "start_delay": 0.9 * NS,
         "sense_delay": [0.6 * NS + 0.1 * NS * code for code in range(8)],
         "resolution_split": 0.2, "resolution_time": 0.3 * NS, "regeneration_constant": 20e-12,
         "output_delay": 0.4 * NS, "offset_mean": 0.005, "offset_sigma": 0.009,
@@ -30,11 +38,41 @@ def parameters():
 
 def test_split_is_current_times_window_over_capacitance():
     # 25 uA for 1 ns into 50 fF is 0.5 V
-    assert read.split(25e-6, 50e-15, 1.2 * NS, 0.2 * NS) == pytest.approx(0.5)
+    assert read.split(STEP_WORDLINE, FLAT_CURRENT, 50e-15, 0.2 * NS, 1.2 * NS) == pytest.approx(0.5)
 
 
-def test_split_counts_from_the_word_line_not_from_sae():
-    assert read.split(25e-6, 50e-15, 0.2 * NS, 1.2 * NS) == 0.0
+def test_split_follows_the_word_line_rise():
+    # the current rises 50 uA in 1 ns, so 25 fC by 1 ns and 0.5 V on 50 fF, half of the full current's
+    assert read.split(RAMP_WORDLINE, LINEAR_CURRENT, 50e-15, 0.0, 1.0 * NS) == pytest.approx(0.5)
+    # from 0.5 ns the charge is 25 fC less 6.25 fC
+    assert read.split(RAMP_WORDLINE, LINEAR_CURRENT, 50e-15, 0.5 * NS, 1.0 * NS) == pytest.approx(0.375)
+    # on the flat top the full 50 uA flows, 0.5 ns of it adds 0.5 V
+    assert read.split(RAMP_WORDLINE, LINEAR_CURRENT, 50e-15, 0.0, 1.5 * NS) == pytest.approx(1.0)
+
+
+def test_split_counts_from_the_origin_not_from_sae():
+    assert read.split(STEP_WORDLINE, FLAT_CURRENT, 50e-15, 1.2 * NS, 0.2 * NS) == 0.0
+
+
+def test_read_threshold_at_one_percent_of_the_full_current():
+    # 0.5 uA on a line from 0 at 0.5 V to 50 uA at 1 V
+    assert read.read_threshold([[0.0, 0.0], [0.5, 0.0], [1.0, 50e-6]]) == pytest.approx(0.505)
+    with pytest.raises(read.ModelError):
+        read.read_threshold([[0.0, 0.0], [1.0, 0.0]])
+
+
+def test_origin_is_the_later_of_threshold_and_precharge_release():
+    # the ramp crosses the 0.01 V threshold at 10 ps
+    assert read.split_origin(RAMP_WORDLINE, LINEAR_CURRENT, 0.0) == pytest.approx(0.01 * NS)
+    assert read.split_origin(RAMP_WORDLINE, LINEAR_CURRENT, 0.3 * NS) == pytest.approx(0.3 * NS)
+    with pytest.raises(read.ModelError):
+        read.split_origin([[0.0, 0.0], [1.0 * NS, 0.005]], LINEAR_CURRENT, 0.0)
+
+
+def test_garbled_curves_fail():
+    for wordline in ([[0.0, 0.0]], [[0.0, 0.0], [0.0, 1.0]], [[0.0, 0.0], [1e-9, "1"]], [[0.0, 0.0], [1e-9]]):
+        with pytest.raises(read.ModelError):
+            read.split(wordline, FLAT_CURRENT, 50e-15, 0.0, 1.0 * NS)
 
 
 def test_access_adds_the_four_steps():
@@ -43,7 +81,8 @@ def test_access_adds_the_four_steps():
 
 def test_predict_at_code_3():
     result = read.predict(parameters(), 3)
-    # window 0.9 - 0.2 ns, so 25 uA gives 350 mV on 50 fF
+    # the precharge releases at 0.2 ns, after the word line's threshold, and 25 uA to 0.9 ns gives 350 mV on 50 fF
+    assert result["origin"] == pytest.approx(0.2 * NS)
     assert result["split"] == pytest.approx(0.35)
     resolution = 0.3 * NS + 20e-12 * math.log(0.2 / 0.35)
     assert result["resolution"] == pytest.approx(resolution)
@@ -93,6 +132,14 @@ def test_worst_error_in_both_orders():
         assert pair == (2.2 * NS, 2.0 * NS)
 
 
+def test_failed_read_is_the_worst_in_both_orders():
+    pairs = [(2.2 * NS, 2.0 * NS), (2.0 * NS, None)]
+    for ordered in (pairs, pairs[::-1]):
+        error, pair = read.worst_error(ordered)
+        assert error == read.FAILED_READ_ERROR_PCT
+        assert pair == (2.0 * NS, None)
+
+
 def test_error_sign_does_not_matter():
     assert read.error_percent(1.8 * NS, 2.0 * NS) == pytest.approx(10.0)
 
@@ -107,7 +154,8 @@ def test_missing_parameter_fails():
 
 
 def test_garbled_parameter_fails():
-    for name, value in (("read_current", "25u"), ("start_delay", float("nan")), ("offset_sigma", 0.0)):
+    for name, value in (("bitline_capacitance", "50f"), ("start_delay", float("nan")), ("offset_sigma", 0.0),
+                        ("precharge_release", None)):
         with pytest.raises(read.ModelError):
             read.predict(dict(parameters(), **{name: value}), 3)
     with pytest.raises(read.ModelError):
@@ -180,3 +228,20 @@ def test_echoed_figures(tmp_path):
         shutil.copy(CASES / case, tmp_path / "run.log")
         with pytest.raises(model_check.BenchError):
             model_check.echoed(tmp_path, names)
+
+
+def test_cell_current_from_the_ramp(tmp_path):
+    # 50 uA a volt on a ramp from 0 to 1.2 V between 2 and 7 ns
+    shutil.copy(CASES / "model_cell_current.data", tmp_path / "cell_current.data")
+    curve = dict(model_check.cell_current(tmp_path, 1.2))
+    assert curve[0.6] == pytest.approx(30e-6)
+    assert curve[1.2] == pytest.approx(60e-6)
+    assert len(curve) == model_check.CURRENT_POINTS
+
+
+def test_cell_current_from_a_short_or_missing_ramp_fails(tmp_path):
+    shutil.copy(CASES / "model_cell_current_short_ramp.data", tmp_path / "cell_current.data")
+    with pytest.raises(model_check.BenchError):
+        model_check.cell_current(tmp_path, 1.2)
+    with pytest.raises(model_check.WaveError):
+        model_check.cell_current(tmp_path / "missing", 1.2)
