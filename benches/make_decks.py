@@ -60,9 +60,9 @@ def walking_one(row):
     return 1 << row
 
 
-def power_up(host):
+def power_up(host, reset_cycles=2):
     # reset holds the power-down state, then the two-step wake-up
-    host.idle(2, rst_n=0)
+    host.idle(reset_cycles, rst_n=0)
     host.idle(2)
 
 
@@ -184,6 +184,9 @@ def model_stop(last_edge):
 def model_access():
     """A short whole-macro run for the model's check: power-up, then reads at two codes.
 
+    One reset cycle is enough here, because reset is asynchronous and the supply ramp ends 1 ns
+    before the first edge; the second one that the other decks keep costs about a tenth of the run.
+
     The trim rows power up holding inverse words, so each read after the first toggles every
     DOUT bit. The run has no write, because every cycle of the whole macro costs about 25 CPU
     seconds at ss.
@@ -191,7 +194,7 @@ def model_access():
     deck = Deck("read access at two trim codes, whole macro with the sequencer on transistors", "gates",
                 checkerboard, st.Host(trim=MODEL_CODES[-1]))
     first, second = TRIM_ROWS
-    power_up(deck.host)
+    power_up(deck.host, reset_cycles=1)
     deck.read(first, checkerboard(first))
     deck.read(second, checkerboard(second), checkerboard(first), MODEL_CODES[0], trim=MODEL_CODES[0])
     last = deck.read(first, checkerboard(first), checkerboard(second), MODEL_CODES[1], trim=MODEL_CODES[1])
@@ -238,7 +241,7 @@ def model_path():
     deck = PathDeck("clock to the decoder's enable copy, sequencer on transistors with the decoder", "gates",
                     checkerboard, st.Host(trim=MODEL_CODES[-1]))
     first, second = TRIM_ROWS
-    power_up(deck.host)
+    power_up(deck.host, reset_cycles=1)
     deck.read(first, None)
     last = deck.read(second, None, None, MODEL_CODES[0], trim=MODEL_CODES[0])
     return deck, ["v(clk)", "v(rwl_en_d)"], model_stop(last)
