@@ -366,7 +366,9 @@ def macro_access(folder, supply):
         access = macro.access_time(waves, item, supply, period)
         clock = crossing(waves, "v(clk)", supply / 2, item.edge - period / 4, item.edge + period / 4, +1)
         enable = crossing(waves, "v(xsram.rwl_en_d)", supply / 2, clock, item.edge + period / 2, +1)
-        sense = crossing(waves, "v(xsram.sae)", supply / 2, enable, item.edge + period / 2, +1)
+        # SAE is looked for from the clock, so a sense enable that fires ahead of the enable copy
+        # still gives a (negative) sense delay
+        sense = crossing(waves, "v(xsram.sae)", supply / 2, clock, item.edge + period / 2, +1)
         results[item.code] = {"access": access, "start": enable - clock, "sense_delay": sense - enable}
     return results
 
