@@ -42,6 +42,7 @@ def gather(runs):
         except (OSError, ValueError) as error:
             raise read.ModelError(f"{path}: {error}") from None
     return {"note": "written by model/table.py --gather from the model bench's runs, do not edit",
+            "runs": str(runs),
             "corners": corners}
 
 
@@ -50,9 +51,9 @@ def rows(corners):
     for corner in CORNERS:
         for code in range(read.TRIM_CODES):
             result = read.predict(corners[corner], code)
-            table.append({"corner": corner, "code": code, "split_mv": result["split"] * 1e3,
-                          "access_ns": result["access"] * 1e9, "column_failure": result["column_failure"],
-                          "word_failure": result["word_failure"]})
+            table.append({"corner": corner, "code": code, "access_ns": result["access"] * 1e9,
+                          "split_mv": result["split"] * 1e3, "p_fail_column": result["column_failure"],
+                          "p_fail_word": result["word_failure"]})
     return table
 
 
@@ -76,10 +77,10 @@ def main():
         writer = csv.DictWriter(handle, fieldnames=list(table[0]))
         writer.writeheader()
         writer.writerows(table)
-    print(f"{'corner':6} {'code':>4} {'split mV':>9} {'access ns':>10} {'column fail':>12} {'word fail':>10}")
+    print(f"{'corner':6} {'code':>4} {'access ns':>10} {'split mV':>9} {'column fail':>12} {'word fail':>10}")
     for row in table:
-        print(f"{row['corner']:6} {row['code']:4d} {row['split_mv']:9.1f} {row['access_ns']:10.3f} "
-              f"{row['column_failure']:12.3g} {row['word_failure']:10.3g}")
+        print(f"{row['corner']:6} {row['code']:4d} {row['access_ns']:10.3f} {row['split_mv']:9.1f} "
+              f"{row['p_fail_column']:12.3g} {row['p_fail_word']:10.3g}")
     print(f"parameters from {args.parameters}, table in {args.out / 'model.csv'}")
     return 0
 
