@@ -23,6 +23,7 @@ WAKE_WORD = 0xC3A5
 # the model's access check reads two rows that power up holding inverse words
 MODEL_CODES = (3, 7)
 MODEL_TAIL_NS = 0.5
+MODEL_RESET_NS = st.RAMP_NS + 0.5
 ENERGY_ROW = 3
 ENERGY_WRITES = 4
 LEAKAGE_SETTLE_NS = 2000.0
@@ -184,17 +185,18 @@ def model_stop(last_edge):
 def model_access():
     """A short whole-macro run for the model's check: power-up, then reads at two codes.
 
-    One reset cycle is enough here, because reset is asynchronous and the supply ramp ends 1 ns
-    before the first edge; the second one that the other decks keep costs about a tenth of the run.
+    Reset is asynchronous, so here RST_N rises 0.5 ns after the supply ramp, ahead of the first
+    edge, and the wake-up starts at once. The two reset cycles that the other decks keep cost about
+    a fifth of this run.
 
     The trim rows power up holding inverse words, so each read after the first toggles every
     DOUT bit. The run has no write, because every cycle of the whole macro costs about 25 CPU
     seconds at ss.
     """
     deck = Deck("read access at two trim codes, whole macro with the sequencer on transistors", "gates",
-                checkerboard, st.Host(trim=MODEL_CODES[-1]))
+                checkerboard, st.Host(trim=MODEL_CODES[-1], reset_ns=MODEL_RESET_NS))
     first, second = TRIM_ROWS
-    power_up(deck.host, reset_cycles=1)
+    power_up(deck.host, reset_cycles=0)
     deck.read(first, checkerboard(first))
     deck.read(second, checkerboard(second), checkerboard(first), MODEL_CODES[0], trim=MODEL_CODES[0])
     last = deck.read(first, checkerboard(first), checkerboard(second), MODEL_CODES[1], trim=MODEL_CODES[1])
@@ -239,9 +241,9 @@ class PathDeck(Deck):
 def model_path():
     """Clock to the delay line's start, on the sequencer and the decoder, for the reads of model_access."""
     deck = PathDeck("clock to the decoder's enable copy, sequencer on transistors with the decoder", "gates",
-                    checkerboard, st.Host(trim=MODEL_CODES[-1]))
+                    checkerboard, st.Host(trim=MODEL_CODES[-1], reset_ns=MODEL_RESET_NS))
     first, second = TRIM_ROWS
-    power_up(deck.host, reset_cycles=1)
+    power_up(deck.host, reset_cycles=0)
     deck.read(first, None)
     last = deck.read(second, None, None, MODEL_CODES[0], trim=MODEL_CODES[0])
     return deck, ["v(clk)", "v(rwl_en_d)"], model_stop(last)

@@ -23,9 +23,11 @@ OUTPUT_PINS = [f"DOUT{bit}" for bit in range(WORD_BITS)] + ["RDY"]
 class Host:
     """Cycle-by-cycle host: each cycle sets the inputs sampled at its rising edge."""
 
-    def __init__(self, trim=3):
+    def __init__(self, trim=3, reset_ns=None):
         self.cycles = []
         self.trim = trim
+        # with reset_ns, RST_N is low only until then, ahead of the first edge, and no cycle resets
+        self.reset_ns = reset_ns
 
     def cycle(self, en=0, we=0, addr=0, din=0, pd=0, rst_n=1, clock=True, trim=None):
         self.cycles.append(dict(en=en, we=we, addr=addr, din=din, pd=pd, rst_n=rst_n,
@@ -74,6 +76,10 @@ class Host:
                     rise = self.edge(index)
                     fall = rise + PERIOD_NS / 2
                     points += [(rise, 0), (rise + EDGE_NS, 1), (fall, 1), (fall + EDGE_NS, 0)]
+        elif pin == "RST_N" and self.reset_ns is not None:
+            if not all(self.levels(pin)) or self.reset_ns >= self.edge(0):
+                raise ValueError("an early reset release needs every cycle out of reset")
+            points += [(0.0, 0), (self.reset_ns, 0), (self.reset_ns + EDGE_NS, 1)]
         else:
             levels = self.levels(pin)
             # static pins move in the low phase, clear of any access
