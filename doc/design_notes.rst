@@ -173,11 +173,12 @@ Offset sigma without samples
    (PSP 103.6), 3.9 mV um for sg13_lv_nmos and 2.2 mV um for sg13_lv_pmos. The sensitivities were
    0.99 for the input pair, 0.77 to 0.79 for the cross-coupled NMOS and 0.08 to 0.09 for the
    cross-coupled PMOS. The computed sigma is 7.95 mV at tt and 7.83 mV at ss (runs M1 and M2,
-   ``signoff sim signoff/ebepacketsram.toml model`` at each corner on commit 7ce0d5e). The
+   ``signoff sim signoff/ebepacketsram.toml model`` at each corner on commit 7ce0d5e), and 8.18,
+   7.27 and 8.29 mV at ff, sf and fs in the runs behind the parameter table. The
    sense_offset row gave 7.30 mV at tt over its 20 samples (run S1, ``signoff sim`` of that bench at
    tt), so the computed figure lies 9% above it at tt. The library's current-factor and
    width and length terms are left out of the computed figure. No sense_offset run was made at ss,
-   ff, sf or fs, and the model bench has not been run at ff, sf or fs.
+   ff, sf or fs.
 
 Ramp not recharged between delay pulses
    The first delay-line deck pulsed the enable every 4 ns and read the same delay at codes 4 to 7
@@ -189,13 +190,112 @@ Read-current cell at its metastable point
    on both nodes and read 2 uA. The cell now starts from an initial condition and the current is
    taken at the end of a short transient (61 uA at ss).
 
-Split above the whole-macro split
-   The model's split (read current from RWL at 50% to SAE, over the bitline capacitance) is
-   227 mV at code 0 at ss, while the whole-macro trim runs read about 43 mV there. Over the first
-   part of that window the footer is still turning on, so a constant full read current from the
-   word line's midpoint overstates the charge. The access figures do not depend on it, but the
-   model's failure probabilities at low codes are optimistic until the split counts from a later
-   point of the word line.
+Split counted from the word line's midpoint
+   The first model took the cell's full read current from RWL at 50% to SAE and gave 227 mV at
+   code 0 at ss, where the whole-macro trim run reads 38.8 mV. A whole-macro read at ss with RWL,
+   the precharge control and three columns' bitlines saved showed two causes. RWL rises slowly,
+   from 0.45 V at 320 ps after the enable copy to 0.94 V at 580 ps, because one driver carries the
+   sixteen footers and the line, so the cell reaches its full current only near SAE. The bitlines
+   also stay at the precharge level until about 410 ps, when the precharge control has come
+   within 0.1 V of VDDP.
+
+   The split is now the integral of the cell current at the word line's level, over the word
+   line's waveform, from the later of the read threshold and the precharge release up to SAE,
+   divided by the bitline capacitance. The read threshold is the RWL level at which the cell draws
+   1% of its full current, and the precharge counts as released when its control reaches 90% of
+   the supply. The column run ramps RWL over 5 ns to give the cell current against RWL. The
+   delay-line run gives the word line's waveform at the far cell and the release, through a copy
+   of the decoder's precharge control loaded by the sixteen precharge leaves. The release is the
+   later of the two at every corner.
+
+   .. list-table:: Split in mV, model against the whole-macro trim run (drawn leaves extracted,
+      periphery schematic, CI run on commit dd5273b)
+      :header-rows: 1
+
+      * - Corner
+        - Code 0
+        - Code 3
+        - Code 7
+      * - tt
+        - 57.7 / 66.7
+        - 186 / 182
+        - 418 / 381
+      * - ss
+        - 38.5 / 38.8
+        - 136 / 126
+        - 299 / 283
+      * - ff
+        - 80.2 / 109
+        - 252 / 249
+        - 537 / 486
+      * - sf
+        - 42.0 / 64.8
+        - 169 / 184
+        - 386 / 369
+      * - fs
+        - 62.4 / 54.9
+        - 171 / 148
+        - 342 / 315
+
+   At code 7 the model is 5 to 10% high at every corner. The column run holds BLB at the
+   precharge level while it measures the capacitance, but in a read the other bitline floats and
+   falls by 3 to 5% of the discharged one's swing, so the split grows more slowly than the charge.
+   At code 0 the model is 26% low at ff and 35% low at sf, where the PMOS is fast, and 14% high at
+   fs, where it is slow. The release threshold is a fixed share of the supply, while the bitline
+   starts to fall once the cell current overcomes the weakening precharge devices, which probably
+   moves with the PMOS corner. The delay-line run, supplied straight from VDD, also gives SAE 5 to
+   30 ps earlier than the whole macro, where the delay line sits behind the header.
+
+Failed read without a figure
+   The bench left with an error, and no figure, when a whole-macro read returned a wrong word,
+   which a fault run counts as a crash and not as a catch. A read with a wrong word, or with a bit
+   that did not move, now counts as an access error of 100%, and failed_reads is printed. SAE is
+   looked for from the clock edge, so a sense enable that fires ahead of the enable copy still
+   gives a figure.
+
+Model bench over five CPU minutes
+   With the release added, the bench took 308 CPU seconds at ss on the shared machine, 179 of them
+   in the whole-macro run. The model's whole-macro and path decks now release reset 0.5 ns after
+   the supply ramp, ahead of the first edge, in place of two reset cycles, and stop half a period
+   and 0.5 ns after their last read edge. The runs behind the parameter table
+   (``make model-runs`` on commit 3a13ace, one corner at a time) gave:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Access at code 3, model / transistors (ns)
+        - Access at code 7, model / transistors (ns)
+        - access_error_pct
+        - CPU (s)
+      * - tt
+        - 1.410 / 1.382
+        - 1.480 / 1.491
+        - 1.98
+        - 299
+      * - ss
+        - 2.230 / 2.181
+        - 2.321 / 2.361
+        - 2.28
+        - 266
+      * - ff
+        - 0.938 / 0.926
+        - 0.989 / 0.999
+        - 1.29
+        - 280
+      * - sf
+        - 1.780 / 1.758
+        - 1.880 / 1.916
+        - 1.90
+        - 254
+      * - fs
+        - 1.785 / 1.774
+        - 1.856 / 1.897
+        - 2.17
+        - 273
+
+   The CPU figures are those of the bench's five ngspice runs, measured while every core of the
+   machine was busy, and tt lies within a second of the budget.
 
 Energy
 ------

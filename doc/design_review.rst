@@ -41,8 +41,9 @@ Plan review
      - serious
      - Access is clock to sense_start, plus the delay line, resolution and output. The decoder
        enters the split only.
-     - not built yet: the model and its test are on the pending list.
-     - not built
+     - model bench, row model_agreement.
+     - not in run C1; within 2.3% of the whole macro at all five corners in the model bench's runs on
+       commit 3a13ace
    * - 4
      - The march would take 27 to 54 minutes a corner, over its time limit.
      - serious
