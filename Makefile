@@ -6,11 +6,13 @@ JOBS ?= 4
 SIGNOFF := signoff
 
 NETLISTS := cells/column.spice cells/array.spice cells/ebepacketsram.spice cells/ebepacketsram_metered.spice
-MACRO_DECKS := march_patterns march_retention trim wakeup energy leakage
-STIMULUS := build/benches/supply_ramp.sp build/benches/output_loads.sp \
-  $(foreach deck,$(MACRO_DECKS),build/benches/$(deck)_pins.sp build/benches/$(deck)_start.sp build/benches/$(deck).json)
+MACRO_DECKS := march_patterns march_retention trim model_access model_path wakeup energy leakage
+ARRAY_DECKS := $(filter-out model_path,$(MACRO_DECKS))
+STIMULUS := build/benches/supply_ramp.sp build/benches/output_loads.sp build/benches/model_path_wires.sp \
+  $(foreach deck,$(MACRO_DECKS),build/benches/$(deck)_pins.sp build/benches/$(deck).json) \
+  $(foreach deck,$(ARRAY_DECKS),build/benches/$(deck)_start.sp)
 
-.PHONY: all views netlists stimulus test pytest signoff march crossings clean
+.PHONY: all views netlists stimulus test pytest signoff march crossings model model-runs model-parameters plots clean
 
 all: views
 	@for bench in write trim; do \
@@ -47,6 +49,20 @@ signoff:
 
 march: views
 	$(SIGNOFF) sim $(CONFIG) march --corner $(CORNER) --out build/make/march
+
+# the model bench at every corner, one corner at a time because each run holds two ngspice jobs
+MODEL_RUNS := build/model/runs
+model-runs: views
+	$(SIGNOFF) sim $(CONFIG) model --corner tt,ss,ff,sf,fs -j 1 --out $(MODEL_RUNS)
+
+# the read model from the committed parameter table, model/parameters.json
+model:
+	$(PYTHON) model/table.py
+
+# the table again from the bench folders of model-runs
+model-parameters:
+	$(PYTHON) model/table.py --gather $(MODEL_RUNS)/spec/model
+
 
 # each block's shortest bench at the crossings of the specification's ranges, outside CI;
 # make -j runs them side by side

@@ -22,12 +22,19 @@ TRIM_ROWS = (5, 6)
 TRIM_WORD = 0xA5A5
 WAKE_ROW = 9
 WAKE_WORD = 0xC3A5
+# the model's access check reads two rows that power up holding inverse words
+MODEL_CODES = (3, 7)
+MODEL_TAIL_NS = 0.5
+MODEL_RESET_NS = st.RAMP_NS + 0.5
 ENERGY_ROW = 3
 ENERGY_WRITES = 4
 # read in turn with the energy row, holding its inverse, so every DOUT bit toggles on every read
 ENERGY_READ_ROW = 4
 ENERGY_READS = 4
 LEAKAGE_SETTLE_NS = 2000.0
+# wire on every line that crosses the sixteen columns, as the array netlist has it
+WIRE_FF = 40
+VDDP_WIRE_FF = 200
 LEAKAGE_WINDOW_NS = 1000.0
 
 
@@ -43,9 +50,9 @@ def walking_one(row):
     return 1 << row
 
 
-def power_up(host):
+def power_up(host, reset_cycles=2):
     # reset holds the power-down state, then the two-step wake-up
-    host.idle(2, rst_n=0)
+    host.idle(reset_cycles, rst_n=0)
     host.idle(2)
 
 
@@ -65,9 +72,12 @@ class DeckError(Exception):
 class Deck:
     """One whole-macro deck's host, the array's power-up state and what it measures."""
 
-    def __init__(self, start, host=None):
+    def __init__(self, start, host=None, pins=st.INPUT_PINS):
+        # start is the array's power-up pattern, None for a deck without the array
         self.start = start
         self.host = host or st.Host()
+        self.pins = pins
+        self.more = {}
         self.reads = []
         self.power_down = None
         self.extra = {}
@@ -138,6 +148,52 @@ def trim():
         # the code moves in the low phase of the read before, after that read has ended
         deck.read(row, words[row], words[rows[(index + 1) % 2]], code, trim=code)
     return deck, ["v(clk)", "v(xsram.rwl_en_d)", "v(xsram.sae)"] + douts() + bitlines()
+
+
+def model_stop(last_edge):
+    # the model's decks stop just after the last read's word is sampled, half a period after its edge
+    return last_edge + st.PERIOD_NS / 2 + MODEL_TAIL_NS
+
+
+def model_access():
+    """A short whole-macro run for the model's check: power-up, then reads at two codes.
+
+    Reset is asynchronous, so here RST_N rises 0.5 ns after the supply ramp, ahead of the first
+    edge, and the wake-up starts at once. The two reset cycles that the other decks keep cost about
+    a fifth of this run.
+
+    The trim rows power up holding inverse words, so each read after the first toggles every
+    DOUT bit. The run has no write, because every cycle of the whole macro costs about 25 CPU
+    seconds at ss.
+    """
+    deck = Deck(checkerboard, st.Host(trim=MODEL_CODES[-1], reset_ns=MODEL_RESET_NS))
+    first, second = TRIM_ROWS
+    power_up(deck.host, reset_cycles=0)
+    deck.read(first, checkerboard(first))
+    deck.read(second, checkerboard(second), checkerboard(first), MODEL_CODES[0], trim=MODEL_CODES[0])
+    last = deck.read(first, checkerboard(first), checkerboard(second), MODEL_CODES[1], trim=MODEL_CODES[1])
+    deck.stop_ns = model_stop(last)
+    return deck, ["v(clk)", "v(xsram.rwl_en_d)", "v(xsram.sae)"] + douts()
+
+
+# the path deck drives the sequencer's own pins, and the lines into the array carry their wire alone
+PATH_PINS = ["CLK", "RST_N", "EN", "WE"] + [f"ADDR{bit}" for bit in range(4)] + ["PD"] + \
+    [f"TRIM{bit}" for bit in range(3)]
+PATH_WIRES = [f"rwl{row}" for row in range(ROWS)] + [f"wwl{row}" for row in range(ROWS)] + \
+    ["clk_col", "we_col", "pre_n_col", "sae"]
+
+
+def model_path():
+    """Clock to the delay line's start, on the sequencer and the decoder, for the reads of model_access."""
+    deck = Deck(None, st.Host(trim=MODEL_CODES[-1], reset_ns=MODEL_RESET_NS), pins=PATH_PINS)
+    first, second = TRIM_ROWS
+    power_up(deck.host, reset_cycles=0)
+    deck.read(first, None)
+    last = deck.read(second, None, None, MODEL_CODES[0], trim=MODEL_CODES[0])
+    deck.stop_ns = model_stop(last)
+    deck.more["model_path_wires.sp"] = [f"Cwire_{name} {name} 0 {WIRE_FF}f" for name in PATH_WIRES] + \
+        [f"Cwire_vddp vddp 0 {VDDP_WIRE_FF}f"]
+    return deck, ["v(clk)", "v(rwl_en_d)"]
 
 
 def wakeup():
@@ -219,6 +275,7 @@ def leakage():
 
 
 MACRO_DECKS = {"march_patterns": march_patterns, "march_retention": march_retention, "trim": trim,
+               "model_access": model_access, "model_path": model_path,
                "wakeup": wakeup, "energy": energy, "leakage": leakage}
 
 
@@ -232,8 +289,11 @@ def joined_lines(text):
     return lines
 
 
-def pieces(name):
-    return ["supply_ramp.sp", f"{name}_pins.sp", "output_loads.sp", f"{name}_start.sp"]
+def pieces(name, deck):
+    names = ["supply_ramp.sp", f"{name}_pins.sp"]
+    if deck.start is not None:
+        names += ["output_loads.sp", f"{name}_start.sp"]
+    return names + list(deck.more)
 
 
 def check_deck(name, deck, saves, path):
@@ -242,7 +302,7 @@ def check_deck(name, deck, saves, path):
         lines = joined_lines(path.read_text())
     except OSError as error:
         raise DeckError(f"{path}: {error.strerror}") from None
-    for piece in pieces(name):
+    for piece in pieces(name, deck):
         if f".include $ROOT/build/benches/{piece}" not in lines:
             raise DeckError(f"{path} does not include {piece}")
     commands = {}
@@ -266,12 +326,11 @@ def write(name, folder=OUT, decks=DECKS):
     deck, saves = MACRO_DECKS[name]()
     check_deck(name, deck, saves, decks / f"{name}.sp")
     folder.mkdir(parents=True, exist_ok=True)
-    texts = {
-        "supply_ramp.sp": [st.supply_line()],
-        "output_loads.sp": st.load_lines(),
-        f"{name}_pins.sp": st.pin_lines(deck.host),
-        f"{name}_start.sp": st.cell_start_lines(deck.start),
-    }
+    texts = {"supply_ramp.sp": [st.supply_line()], f"{name}_pins.sp": st.pin_lines(deck.host, deck.pins)}
+    if deck.start is not None:
+        texts["output_loads.sp"] = st.load_lines()
+        texts[f"{name}_start.sp"] = st.cell_start_lines(deck.start)
+    texts.update(deck.more)
     for piece, lines in texts.items():
         (folder / piece).write_text("\n".join([GENERATED] + lines) + "\n")
     (folder / f"{name}.json").write_text(json.dumps(deck.schedule(), indent=1) + "\n")
