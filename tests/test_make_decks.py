@@ -29,7 +29,7 @@ def test_continuation_lines_are_joined():
 
 
 def test_stop_short_of_the_schedule_fails(tmp_path):
-    text = committed("trim").replace("tran 0.25n 155.0n uic", "tran 0.25n 145.0n uic")
+    text = committed("trim").replace("tran 0.1n 155.0n uic", "tran 0.1n 145.0n uic")
     with pytest.raises(make_decks.DeckError, match="stops at 145.0n"):
         check("trim", text, tmp_path)
 
