@@ -105,6 +105,9 @@ read data therefore come two clock periods plus one read access after the wake-u
 in power-down or not, leaves the macro in the power-down state, and it leaves through the same
 wake-up.
 
+.. image:: wakeup_tt.png
+   :width: 60%
+
 Timing
 ------
 
@@ -285,6 +288,9 @@ the other, so a read that goes the wrong way gives a negative split.
 .. image:: butterfly_tt.png
    :width: 45%
 
+.. image:: write_curves_tt.png
+   :width: 45%
+
 Trim
 ----
 
@@ -317,5 +323,5 @@ lowest code whose split at SAE reaches 50 mV, four times the offset sigma limit.
 
 MODEL_SECTION
 
-.. image:: trim_tt.png
-   :width: 45%
+.. image:: trim.png
+   :width: 90%
