@@ -390,8 +390,8 @@ def main():
     try:
         supply, header, netlist, folder = environment()
         sense_text, fingers = sense_deck(header, netlist, supply)
-        jobs = [("macro", plain_deck(DECKS / "model_access.sp", header, netlist)),
-                ("path", plain_deck(DECKS / "model_path.sp", header, netlist)),
+        jobs = [("macro", plain_deck(BENCHES / "model_access.sp", header, netlist)),
+                ("path", plain_deck(BENCHES / "model_path.sp", header, netlist)),
                 ("sense", sense_text),
                 ("delay", plain_deck(BENCHES / "model_delay.sp", header, netlist, [stdcell_include()])),
                 ("column", plain_deck(BENCHES / "model_column.sp", header, netlist))]

@@ -399,18 +399,18 @@ Write energy out of reach
    had budgeted 2.15 pJ on 45 fF of bitline and no DIN delay or clock driver for the latches. Eight
    changes to the column controls and the sequencer were tried on one tree at 3.34 pJ:
 
-   ====  ================================================================  ======  ===============================
-   #     change                                                            pJ      kept
-   ====  ================================================================  ======  ===============================
-   1     sequencer without its access toggle pair                          3.25    no, precharge off after RWL
-   2     WE_COL from the write enable copy                                 3.39    no
-   3     precharge from the read and write enable copies and the replica  3.36    no
-   4     1, with precharge from the enables and WE through two inverters   3.14    no, read 62 ps slower at ss
-   5     1, with a four-input precharge OR                                 3.15    no, read 31 ps slower at ss
-   6     5, with the replica two gates later                               3.14    no, read 27 ps slower at ff
-   7     three-input precharge OR, WE through two inverters                3.27    no, ss splits 8 to 25 mV lower
-   8     7, with WE turning the precharge off early                        3.26    yes
-   ====  ================================================================  ======  ===============================
+   ====  =================================================================  ======  ===============================
+   #     change                                                             pJ      kept
+   ====  =================================================================  ======  ===============================
+   1     sequencer without its access toggle pair                           3.25    no, precharge off after RWL
+   2     WE_COL from the write enable copy                                  3.39    no
+   3     precharge from the read and write enable copies and the replica    3.36    no
+   4     1, with precharge from the enables and WE through two inverters    3.14    no, read 62 ps slower at ss
+   5     1, with a four-input precharge OR                                  3.15    no, read 31 ps slower at ss
+   6     5, with the replica two gates later                                3.14    no, read 27 ps slower at ff
+   7     three-input precharge OR, WE through two inverters                 3.27    no, ss splits 8 to 25 mV lower
+   8     7, with WE turning the precharge off early                         3.26    yes
+   ====  =================================================================  ======  ===============================
 
    What is left is in the drawn column (the latch clocking, 0.33 pJ, the cross-coupled keepers,
    0.21 pJ, and the bitline capacitance) and in the sequencer's clocking (about 0.19 pJ), so the
