@@ -11,7 +11,7 @@ import sys
 from pathlib import Path
 
 ANALYSIS = re.compile(r"^Total analysis time \(seconds\) = (\S+)", re.M)
-COMMAND = re.compile(r"^\w+_cpu_s = (\S+)", re.M)
+COMMAND = re.compile(r"^(?:\w+_)?cpu_s = (\S+)", re.M)
 
 
 class TableError(Exception):
