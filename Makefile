@@ -64,6 +64,10 @@ model-parameters:
 	$(PYTHON) model/table.py --gather $(MODEL_RUNS)/spec/model
 
 
+# the datasheet's plots from the last whole sign-off run and the model's table; needs matplotlib
+plots: model
+	$(PYTHON) doc/make_plots.py build/signoff/ebepacketsram --model build/model/model.csv
+
 # each block's shortest bench at the crossings of the specification's ranges, outside CI;
 # make -j runs them side by side
 CROSSING_CORNERS := ss_cold ff_hot_low tt_wcs tt_bcs

@@ -58,8 +58,22 @@ The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Yosys with
 | `make sequencer-test` | the sequencer's self-checking testbench on the RTL and on the mapped netlist |
 | `make flow` | the sequencer through the stock OpenROAD flow, routed, then its worst setup and hold slack at the slow and fast corners, each corner timed alone with its own parasitics |
 | `make layout-rules` | the project's own LU.b and wide-metal spacing check on the drawn column |
+| `make model` | the read model from its committed parameter table (model/parameters.json): access, split and read-failure probability for every code and corner, with a CSV in build/model |
+| `make model-runs model-parameters` | the model bench at every corner, then the parameter table again from its runs |
+| `make plots` | the datasheet's plots from the last whole sign-off run and the model (needs matplotlib) |
 
 CI runs `.ci/run`, which installs numpy, pytest and klayout in a virtual environment, runs `make test` with as many sign-off jobs as `nproc` gives, prints the pending list, and ends with its wall time and the CPU time of every process it ran.
+
+## Planted faults
+
+Each fault is a patch in tests/faults/ that `signoff run` applies to a copy of the project, and each must turn a passing item into a failing one.
+
+| patch | slip | caught by |
+|---|---|---|
+| write_polarity | the write driver's schematic drives the bitlines with the data inverted | LVS of the drawn write driver (column) |
+| sense_pair_uncrossed | the drain straps of the sense amplifier's upper input row are drawn uncrossed, so each inner node collects two BL and two BLB devices | LVS of the drawn sense amplifier (column) |
+| one_step_exit | the power-down exit releases the clamps and the main header at the same edge as the trickle header | the sequencer testbench, row logic_bench |
+| sense_start | the sense-enable delay line starts from the sequencer's sense start in place of the decoder's enable copy | the model bench, row model_agreement (17 to 20% at every corner) |
 
 ## Layout of the sources
 
