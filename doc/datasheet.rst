@@ -32,6 +32,9 @@ the macro. The drawn column (sixteen cells, precharge, write driver and sense am
 .. image:: column_layout.png
    :width: 30%
 
+The drawn column from its Magic Tcl layout (doc/make_layout_plot.py on the layout that
+``make views`` builds).
+
 Ports
 -----
 
@@ -108,10 +111,12 @@ wake-up.
 .. image:: wakeup_tt.png
    :width: 60%
 
+The wake-up at tt: run C7, wakeup bench, extracted column (``make plots``).
+
 Timing
 ------
 
-Every figure below names the run that made it and its view. Run C6 is the CI run recorded in the
+Every figure below names the run that made it and its view. Run C7 is the CI run recorded in the
 README. "Extracted column" means the drawn cell, precharge, write driver, sense amplifier and
 word-line driver from their extracted layouts with the rest of the macro on its schematic and
 estimated wire loads, and the sequencer on the kit's cells. The flow figures come from OpenSTA on
@@ -149,10 +154,10 @@ the routed sequencer (``make flow``), each corner alone with its own parasitics,
    * - DIN[15:0]
      - 9.7
      - 0.3
-     - run C6, extracted column; every bench moves DIN 0.3 ns after the previous edge, so no
+     - run C7, extracted column; every bench moves DIN 0.3 ns after the previous edge, so no
        shorter setup was characterised
 
-.. list-table:: Access timing (run C6, extracted column)
+.. list-table:: Access timing (run C7, extracted column)
    :header-rows: 1
 
    * - Figure
@@ -172,7 +177,7 @@ the routed sequencer (``make flow``), each corner alone with its own parasitics,
    * - read access at code 3 (ns)
      - 1.38
      - 2.18
-     - 0.93
+     - 0.92
      - 1.76
      - 1.77
      -
@@ -200,7 +205,7 @@ slower clock the wake-up is two periods plus 2.2 ns.
 Power
 -----
 
-.. list-table:: Supply energy and current (run C6, extracted column)
+.. list-table:: Supply energy and current (run C7, extracted column)
    :header-rows: 1
 
    * - Figure
@@ -208,7 +213,7 @@ Power
      - Condition
      - Limit
    * - write energy
-     - 3.48 pJ
+     - 3.47 pJ
      - tt, 100 MHz, every bit toggling
      - at most 2.5, not met
    * - read energy
@@ -235,7 +240,7 @@ amplifiers and outputs 2.17 pJ, precharge 0.81 pJ, decoder and word lines 0.75 p
 Margins
 -------
 
-.. list-table:: Margins (run C6)
+.. list-table:: Margins (run C7)
    :header-rows: 1
 
    * - Figure
@@ -269,14 +274,14 @@ Margins
    * - bitline split at SAE, trimmed code, extracted column (mV)
      - 67
      - 61
-     - 109
+     - 111
      - 65
-     - 55
+     - 56
      - at least 50
    * - bitline split at SAE, code 3, extracted column (mV)
      - 182
      - 126
-     - 249
+     - 252
      - 184
      - 148
      -
@@ -291,15 +296,18 @@ the other, so a read that goes the wrong way gives a negative split.
 .. image:: write_curves_tt.png
    :width: 45%
 
+The butterfly and write-mode curves of the first mismatch sample at tt: run C7, cell_margins bench,
+extracted cell (``make plots``).
+
 Trim
 ----
 
 TRIM[2:0] is static and may change only while the macro is idle. Each code step lengthens the
-delay from the decoder's enable to SAE by 4 to 6% (27 to 30 ps at ss). On the tester, take the
+delay from the decoder's enable to SAE by 4.3 to 6.8% (27 to 30 ps at ss, run C7). On the tester, take the
 lowest code that reads the pattern at 1.08 V, plus one. In simulation the trimmed code is the
 lowest code whose split at SAE reaches 50 mV, four times the offset sigma limit.
 
-.. list-table:: Trimmed code in simulation (run C6, extracted column)
+.. list-table:: Trimmed code in simulation (run C7, extracted column)
    :header-rows: 1
 
    * - Corner
@@ -316,12 +324,80 @@ lowest code whose split at SAE reaches 50 mV, four times the offset sigma limit.
      - 0
    * - split at code 0 (mV)
      - 67
-     - 38.8
-     - 109
+     - 38.6
+     - 111
      - 65
-     - 55
+     - 56
 
-MODEL_SECTION
+The read model (model/, ``make model``) predicts read access and the read-failure probability at
+every code and corner from block simulations: the cell's read current against the word-line
+level, the extracted column's bitline capacitance, the delay line's delay at each code, the
+word-line waveform and the precharge release, the clock-to-enable delay, the sense amplifier's
+resolution and its offset. Access is clock to the delay line's start, plus its delay, the
+resolution at the predicted split and the output stage. The split is the cell current at the word
+line's level, integrated from the word line's read threshold (or the precharge release, if later)
+to SAE, over the bitline capacitance. A column fails with probability Q((split - |mean offset|) /
+sigma), and a word with 1 - (1 - p)^16. The offset sigma is computed from each device group's
+offset sensitivity to a threshold shift and the kit's matching coefficients. The model bench
+compares the predicted access with a whole-macro read at codes 3 and 7 at every corner.
+
+.. list-table:: Model against transistors on read access (run C7, model bench)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+     - Limit
+   * - worst access error, codes 3 and 7 (%)
+     - 1.97
+     - 2.01
+     - 1.32
+     - 1.67
+     - 2.19
+     - at most 15
+
+.. list-table:: Read-failure probability of a word, from the model (parameters from the model bench
+   at each corner, ``make model-runs`` on commit 3a13ace; the model bench in run C7 gives the same
+   parameters)
+   :header-rows: 1
+
+   * - Code
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - 0
+     - 5e-10
+     - 2e-4
+     - 1e-18
+     - 3e-6
+     - 4e-11
+   * - 1
+     - 3e-30
+     - 5e-14
+     - 9e-53
+     - 2e-22
+     - 4e-26
+   * - 3
+     - below 1e-60
+     - 2e-62
+     - below 1e-60
+     - below 1e-60
+     - below 1e-60
+
+The model's split runs 5 to 10% above the transistors' at code 7. At code 0 it is 26% below them
+at ff and 35% below at sf, where its failure probability is on the safe side, and 14% above them
+at fs, where it is optimistic. The design notes give the comparison at every code.
+
+.. image:: read_failure.png
+   :width: 50%
 
 .. image:: trim.png
    :width: 90%
+
+The read-failure probability comes from the model alone. The split and access against code are
+the model's lines over the points of the trim bench in run C7, extracted column (``make plots``).

@@ -110,6 +110,14 @@ March length
    cycles), and walking ones over power-down (45 cycles). The earlier six parts repeated the reset
    and the wake-up in each and took 156 cycles.
 
+CI over its CPU budget
+   Run C7 took 378.2 CPU minutes against CI's 300, 230 of them in the march (43 to 50 a corner).
+   The solver options, the damped package ring and the two-part march above brought it down from
+   about two hours a corner, and the 0.25 ns step limit tried above saved nothing. At tt the
+   checkerboard part takes 13,244 steps, four fifths of them shorter than the 0.1 ns limit, set by
+   the edges of each 10 ns cycle, so what is left is the cost of 4,100 devices on transistors at
+   the rated clock. No fix is kept; the budget stands unmet on the pending list.
+
 A failed sample read as a correct word
    With the transient aborted by "timestep too small", every DOUT sample failed to measure, and a
    word check that cleared a flag on a wrong bit left it set, so the words still counted as read.
@@ -392,10 +400,10 @@ Energy
 ------
 
 Write energy out of reach
-   The write costs 3.45 pJ at tt against 2.5 pJ (energy bench, drawn leaves extracted). Its parts
-   are the precharge's restore of one full-swing bitline in every column (1.09 pJ, about 47 fF
-   each), the decoder, word line and column controls (0.94 pJ), the write drivers with their
-   latches and the DIN delay (0.75 pJ), the sequencer (0.60 pJ) and the cells (0.08 pJ). The plan
+   The write costs 3.47 pJ at tt against 2.5 pJ (energy bench in run C7, drawn leaves extracted).
+   Its parts are the precharge's restore of one full-swing bitline in every column (1.07 pJ, about
+   47 fF each), the decoder, word line and column controls (0.94 pJ), the write drivers with their
+   latches and the DIN delay (0.75 pJ), the sequencer (0.59 pJ) and the cells (0.08 pJ). The plan
    had budgeted 2.15 pJ on 45 fF of bitline and no DIN delay or clock driver for the latches. Eight
    changes to the column controls and the sequencer were tried on one tree at 3.34 pJ:
 

@@ -4,7 +4,7 @@ Design review
 The plan was broken by reviewers who saw only the requirements and the plan. They worked concrete
 cases through it, and every case below failed on the plan as first written. The fix is in the
 design, the fifth column names the testbench or run that covers it, and the last gives its
-status in run C6, the CI run recorded in the README.
+status in run C7, the CI run recorded in the README.
 
 Plan review
 -----------
@@ -18,7 +18,7 @@ Plan review
      - Severity
      - Fix
      - Covered by
-     - Status in run C6
+     - Status in run C7
    * - 1
      - At ss, a read of row 6 after row 5 saw rwl_en reach the word-line gates before the new
        select lines, so row 5 pulsed and stole charge from the wrong bitline.
@@ -34,7 +34,7 @@ Plan review
      - DIN is latched in each column, so the sequencer has 14 flip-flops. The replica leg is off
        in the high phase of a write. The energy bench runs the sequencer as kit cells on transistors.
      - energy, row write_energy.
-     - fails: 3.48 pJ at tt, listed as out of reach
+     - fails: 3.47 pJ at tt, listed as out of reach
    * - 3
      - The model added the decoder delay to the delay-line delay although both start together,
        and came out 26% slow.
@@ -42,8 +42,7 @@ Plan review
      - Access is clock to sense_start, plus the delay line, resolution and output. The decoder
        enters the split only.
      - model bench, row model_agreement.
-     - not in run C1; within 2.3% of the whole macro at all five corners in the model bench's runs on
-       commit 3a13ace
+     - passes in run C7: within 1.3 to 2.2% of the whole macro at the five corners
    * - 4
      - The march would take 27 to 54 minutes a corner, over its time limit.
      - serious
@@ -51,7 +50,8 @@ Plan review
        XSPICE truncation tolerance is restored. The march runs as two independent parts side by
        side, each from its own power-up, at every corner.
      - the README gives the CPU time of each bench from the sign-off run.
-     - open: 42 to 49 CPU minutes a corner, over the 40-minute aim
+     - open: 43 to 50 CPU minutes a corner in run C7, over the 40-minute aim; CI's
+       300 CPU-minutes are exceeded, and the pending list says so
    * - 5
      - In a 100 ns power-down VDDP fell by 3 mV, so retention passed with the periphery still
        powered.
@@ -115,7 +115,7 @@ Second review
      - Severity
      - Fix
      - Covered by
-     - Status in run C6
+     - Status in run C7
    * - 12
      - The DIN latch was strobed by WE alone, which arrives 0.7 ns after the edge, so data that a
        host changed 0.3 ns after the edge was written instead.
@@ -184,7 +184,7 @@ what was done.
      - every whole-macro bench moves DIN 0.3 ns after the edge at every corner; a scratch run
        of the whole macro at ss and sf (latch shut at 0.47 and 0.39 ns, DIN at the latch at
        0.61 and 0.56 ns); make crossings at ss and -40 C.
-     - passes at every corner in run C6 (48 words read right); at ss and -40 C the crossing
+     - passes at every corner in run C7 (48 words read right); at ss and -40 C the crossing
        trim run read every word
    * - 17
      - With representative sizes the delay line's fixed stages after START take longer than
@@ -195,8 +195,8 @@ what was done.
        fixed load SAE fired before the split at tt and ff. A fixed ramp load of 5.4 um by
        0.5 um puts code 0 just under 50 mV at ss. The budget row was corrected.
      - trim at every corner prints the split and the START-to-SAE delay of each code.
-     - passes in run C6: code 0 gives 38.8 mV at ss and misses, the trimmed code is 0 or 1,
-       each step is at most 5.4% of the delay
+     - passes in run C7: code 0 gives 38.6 mV at ss and misses, the trimmed code is 0 or 1,
+       each step is 4.3 to 6.8% of the delay across the corners
    * - 18
      - The read-access budget at ss comes to 2.10 ns against the 2.0 ns target on the
        schematic, before the header drop.
@@ -205,7 +205,8 @@ what was done.
        and the sense amplifier's output stage (about 0.6 ns) set it. The specification's
        4.0 ns limit holds with margin.
      - trim at ss, on the drawn column and with ``--schematic``.
-     - open: 2.14 ns at ss in run C6 on the drawn column, 2.13 ns on the schematic, against
+     - open: 2.14 ns at ss in run C7 on the drawn column, 2.13 ns on the schematic (trim run
+       with ``--schematic`` on commit c7afaf9), against
        the 2.0 ns target; the 4.0 ns limit is met
    * - 19
      - The write-energy budget used 45 fF of bitline where the drawn column gives about 52 fF
@@ -214,7 +215,7 @@ what was done.
      - The energy bench prints the supply energy of each block group from a metered netlist,
        and the design notes record each attempt to cut it.
      - energy at tt, row write_energy.
-     - open: 3.48 pJ in run C6, listed as out of reach with its attempts
+     - open: 3.47 pJ in run C7, listed as out of reach with its attempts
 
 The reviewer checked and found sound the replica current against the cell's at every corner and
 at the crossings, the detector's trip, the step sizes (7 to 9% of the START-to-SAE delay) and

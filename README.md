@@ -39,11 +39,52 @@ Every whole-macro bench feeds VDD through 0.5 ohm and 1 nH, the package of a bon
 
 ## Results
 
-RESULTS
+The figures below come from run C7: `.ci/run` on a clean clone of commit 94a2dee with an empty HOME on 8 cores (SIGNOFF PASS for the column, SIGNOFF OPEN for the macro with 18 of 19 rows met and write_energy on the pending list; 2 of 2 planted faults caught in each configuration). "Extracted column" means the drawn cell, precharge, write driver, sense amplifier and word-line driver from their extracted layouts, with the rest of the macro on its schematic with estimated wire loads and the sequencer as kit cells on transistors (in the march, in d_cosim with each corner's Liberty timing). The column configuration (signoff/column.toml) passes on its own: zero DRC errors, an LVS match for every drawn leaf and the column, and the write row on the extracted column at every corner.
+
+| Row | tt | ss | ff | sf | fs | Limit | View |
+|---|---|---|---|---|---|---|---|
+| march words written and read back (words) | 48 | 48 | 48 | 48 | 48 | at least 48 | whole macro, extracted column, sequencer in d_cosim |
+| words read back after power-down and wake-up (words) | 16 | 16 | 16 | 16 | 16 | at least 16 | whole macro, extracted column |
+| read access at the trimmed code (ns) | 1.37 | 2.14 | 0.91 | 1.74 | 1.76 | at most 4.0 | extracted column |
+| write, WWL to 90% of VDD on the cell node (ns) | 0.23 | 0.39 | 0.16 | 0.31 | 0.29 | at most 2.0 | extracted column |
+| read SNM, mean minus 3 sigma of 20 samples (mV) | 451 | 423 | 475 | 432 | 379 | at least 150 | extracted cell |
+| write margin, mean minus 3 sigma of 20 samples (mV) | 425 | 401 | 456 | 350 | 391 | at least 150 | extracted cell |
+| sense amplifier offset sigma, 20 samples (mV) | 7.3 | 7.1 | 7.6 | 6.2 | 7.7 | at most 12.5 | extracted amplifier |
+| bitline split at SAE after trim (mV) | 67 | 61 | 111 | 65 | 56 | at least 50 | extracted column |
+| wake-up, header release to the first correct read (ns) | 21.0 | 21.6 | 20.6 | 21.2 | 21.3 | at most 25 | extracted column |
+| write energy at 1.2 V, 27 C, 100 MHz (pJ) | 3.47 |  |  |  |  | at most 2.5, not met | extracted column |
+| model against transistors on read access (%) | 1.97 | 2.01 | 1.32 | 1.67 | 2.19 | at most 15 | model and extracted column |
+| trimmed code | 0 | 1 | 0 | 0 | 0 |  | extracted column |
+| read access at code 3 (ns) | 1.38 | 2.18 | 0.92 | 1.76 | 1.77 |  | extracted column |
+| bitline split at code 3 (mV) | 182 | 126 | 252 | 185 | 148 |  | extracted column |
+| power-down current, tt 27 C and ff 85 C (nA) | 31.8 | | 1921 | | | at most 300 and 2000 (stretch) | extracted column |
+| sequencer bench and reset test (errors) | 0 and 0 | | | | | 0 | RTL and mapped netlist in Icarus |
+| sequencer flow: route violations; setup and hold slack at slow and fast (ns) | 0; 0.446 and 0.207 slow, 0.951 and 0.118 fast | | | | | 0; at least 0 | routed sequencer, OpenSTA with parasitics, 5% derate |
+
+The write energy is the one binding row not met. It is listed in signoff/pending as out of reach, with its breakdown and the eight attempts recorded in the design notes. Read access at ss is 2.14 ns against the 4.0 ns limit. The specification's crossings, run outside CI by `make crossings`, are recorded in the design notes.
 
 ## CPU time
 
-CPUTABLE
+CI's budget is 300 CPU-minutes and 60 minutes on 8 cores. Run C7 took 51 minutes on 8 cores and 378.2 CPU-minutes. Each bench's CPU time in that run is ngspice's own analysis time from each run's log, or the CPU time that a command bench prints (`python3 scripts/cpu_table.py build/signoff/ebepacketsram`):
+
+| bench | runs | CPU-min | largest run (CPU-min) |
+|---|---|---|---|
+| cell_margins | 100 | 1.1 | 0.0 (ss_sample_2) |
+| energy | 1 | 8.8 | 8.8 (tt) |
+| flow | 1 | not reported by tt | |
+| leakage | 2 | 6.0 | 3.2 (ff_temp_85) |
+| logic | 1 | not reported by tt | |
+| march | 5 | 229.7 | 49.9 (ff) |
+| model | 5 | 24.2 | 5.3 (ff) |
+| sense_offset | 100 | 20.6 | 0.4 (ff_sample_1) |
+| trim | 5 | 59.8 | 13.1 (ff) |
+| wakeup | 5 | 21.6 | 5.1 (ff) |
+| write | 5 | 4.1 | 0.9 (fs) |
+| all reported | | 376.1 | |
+
+The flow and the logic bench print no CPU figure of their own; the flow took 0.9 CPU-minutes (user plus system of `time make -f flow/flow.mk flow` in a clean environment on commit fa0bfc6, whose flow and sequencer are those of run C7). The remaining 1.2 of the 378.2 CPU-minutes are the logic bench, the installation, the tests, the layout and the column configuration.
+
+The run is within the 60 minutes but over the 300 CPU-minutes, and the pending list says so. The march takes 230 CPU-minutes: 46.1 at tt, 42.8 at ss, 49.9 at ff, 46.8 at sf and 44.2 at fs, each corner as two parts side by side (checkerboard and its inverse, 685 ns; walking ones with power-down, 415 ns). It runs the whole array and all sixteen columns on transistors, about 4,100 devices, at the rated 100 MHz clock. At tt the checkerboard part takes 13,244 time steps, four fifths of them below the 0.1 ns step limit, so a longer limit would save at most a tenth; the solver options and the step limit that carry every corner through are recorded in the design notes.
 
 ## Building and testing
 
@@ -62,7 +103,7 @@ The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Yosys with
 | `make model-runs model-parameters` | the model bench at every corner, then the parameter table again from its runs |
 | `make plots` | the datasheet's plots from the last whole sign-off run and the model (needs matplotlib) |
 
-CI runs `.ci/run`, which installs numpy, pytest and klayout in a virtual environment, runs `make test` with as many sign-off jobs as `nproc` gives, prints the pending list, and ends with its wall time and the CPU time of every process it ran.
+CI runs `.ci/run`, which installs numpy, pytest, klayout and pyyaml (read by the stock flow's defaults script) in a virtual environment, runs `make test` with as many sign-off jobs as `nproc` gives, prints the pending list, and ends with its wall time and the CPU time of every process it ran.
 
 ## Planted faults
 
