@@ -303,8 +303,8 @@ Trim
 ----
 
 TRIM[2:0] is static and may change only while the macro is idle. Each code step lengthens the
-delay from the decoder's enable to SAE by 4.3 to 6.8% (27 to 30 ps at ss, run C7). On the tester, take the
-lowest code that reads the pattern at 1.08 V, plus one. In simulation the trimmed code is the
+delay from the decoder's enable to SAE by 4.3 to 6.8% (27 to 30 ps at ss; trim bench, run C7,
+extracted column). On the tester, take the lowest code that reads the pattern at 1.08 V, plus one. In simulation the trimmed code is the
 lowest code whose split at SAE reaches 50 mV, four times the offset sigma limit.
 
 .. list-table:: Trimmed code in simulation (run C7, extracted column)
@@ -389,9 +389,10 @@ compares the predicted access with a whole-macro read at codes 3 and 7 at every 
      - below 1e-60
      - below 1e-60
 
-The model's split runs 5 to 10% above the transistors' at code 7. At code 0 it is 26% below them
-at ff and 35% below at sf, where its failure probability is on the safe side, and 14% above them
-at fs, where it is optimistic. The design notes give the comparison at every code.
+Against the trim bench of run C7 (extracted column), the model's split runs 4 to 10% above the
+transistors' at code 7. At code 0 it is 28% below them at ff and 35% below at sf, where its
+failure probability is on the safe side, and 11% above them at fs, where it is optimistic. The
+design notes give the comparison at every code from the model bench's own runs.
 
 .. image:: read_failure.png
    :width: 50%

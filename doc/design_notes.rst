@@ -79,6 +79,13 @@ Power straps in the stock flow
    because the core was 52.9 um wide and the TopMetal2 straps need 53.6 um. The sequencer now has a
    fixed 100 um die with a 65 um core.
 
+Stock flow in an empty environment
+   Run C6, CI on a clean clone with an empty HOME, failed the flow bench: the stock flow's
+   scripts/defaults.py imports yaml, which CI's virtual environment lacked, so no default was set
+   and synth.sh stopped on "YOSYS_FLAGS: unbound variable". It had passed in a shell whose Python
+   had yaml. CI now installs pyyaml, and ``make -f flow/flow.mk flow`` passes under ``env -i``
+   with an empty HOME (runs C7 to C9).
+
 Control budget at the slow corner
    With every control due 1.0 ns after the edge that launches it, the routed sequencer missed setup
    by 0.077 ns at the slow corner. The worst path was BIAS_EN from the falling-edge write flip-flop
@@ -112,7 +119,7 @@ March length
 
 CI over its CPU budget
    Run C7 took 378.2 CPU minutes against CI's 300, 230 of them in the march (43 to 50 a corner),
-   and run C8, with the same figures, 404.1.
+   and runs C8 and C9, with the same figures, 404.1 and 378.6.
    The solver options, the damped package ring and the two-part march above brought it down from
    about two hours a corner, and the 0.25 ns step limit tried above saved nothing. At tt the
    checkerboard part takes 13,244 steps, four fifths of them shorter than the 0.1 ns limit, set by

@@ -205,8 +205,8 @@ what was done.
        and the sense amplifier's output stage (about 0.6 ns) set it. The specification's
        4.0 ns limit holds with margin.
      - trim at ss, on the drawn column and with ``--schematic``.
-     - open: 2.14 ns at ss in run C7 on the drawn column, 2.13 ns on the schematic (trim run
-       with ``--schematic`` on commit c7afaf9), against
+     - open: 2.14 ns at ss in run C7 on the drawn column, 2.13 ns on the schematic (a trim run
+       with ``--schematic`` recorded in commit c7afaf9), against
        the 2.0 ns target; the 4.0 ns limit is met
    * - 19
      - The write-energy budget used 45 fF of bitline where the drawn column gives about 52 fF
@@ -218,7 +218,8 @@ what was done.
      - open: 3.47 pJ in run C7, listed as out of reach with its attempts
 
 The reviewer checked and found sound the replica current against the cell's at every corner and
-at the crossings, the detector's trip, the step sizes (7 to 9% of the START-to-SAE delay) and
+at the crossings, the detector's trip, the step sizes (7 to 9% of the START-to-SAE delay in the review's case; the
+trim bench in run C7 measures 4.3 to 6.8% on the drawn column) and
 their monotony, SAE never firing before the word line with its own sizes, the ramp precharge
 within half a clock period, the falling edge of START, the trim switches, write cycles,
 power-down and wake-up, and the damping of the decoupling (VDD between 0.987 and 1.083 V for a

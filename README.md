@@ -84,7 +84,7 @@ CI's budget is 300 CPU-minutes and 60 minutes on 8 cores. Run C7 took 51 minutes
 
 The flow and the logic bench print no CPU figure of their own; the flow took 0.9 CPU-minutes (user plus system of `time make -f flow/flow.mk flow` in a clean environment on commit fa0bfc6, whose flow and sequencer are those of run C7). The remaining 1.2 of the 378.2 CPU-minutes are the logic bench, the installation, the tests, the layout and the column configuration.
 
-Run C8, the same check on a clean clone of commit 9c6f63f (documents, plots and the pending list changed), gave the same figures in 55 minutes and 404.1 CPU-minutes, 245.3 of them in the march, so the CPU time of identical runs on this machine varies by about 7%. Both runs are within the 60 minutes but over the 300 CPU-minutes, and the pending list says so. The march takes 230 CPU-minutes: 46.1 at tt, 42.8 at ss, 49.9 at ff, 46.8 at sf and 44.2 at fs, each corner as two parts side by side (checkerboard and its inverse, 685 ns; walking ones with power-down, 415 ns). It runs the whole array and all sixteen columns on transistors, about 4,100 devices, at the rated 100 MHz clock. At tt the checkerboard part takes 13,244 time steps, four fifths of them below the 0.1 ns step limit, so a longer limit would save at most a tenth; the solver options and the step limit that carry every corner through are recorded in the design notes.
+Run C8, the same check on a clean clone of commit 9c6f63f (documents, plots and the pending list changed), gave the same figures in 55 minutes and 404.1 CPU-minutes, 245.3 of them in the march, and run C9 on commit 5d301a6 the same figures in 51 minutes and 378.6 CPU-minutes, so the CPU time of identical runs on this machine varies by about 7%. All three runs are within the 60 minutes but over the 300 CPU-minutes, and the pending list says so. The march takes 230 CPU-minutes: 46.1 at tt, 42.8 at ss, 49.9 at ff, 46.8 at sf and 44.2 at fs, each corner as two parts side by side (checkerboard and its inverse, 685 ns; walking ones with power-down, 415 ns). It runs the whole array and all sixteen columns on transistors, about 4,100 devices, at the rated 100 MHz clock. At tt the checkerboard part takes 13,244 time steps, four fifths of them below the 0.1 ns step limit, so a longer limit would save at most a tenth; the solver options and the step limit that carry every corner through are recorded in the design notes.
 
 ## Building and testing
 
