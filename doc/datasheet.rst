@@ -32,8 +32,8 @@ the macro. The drawn column (sixteen cells, precharge, write driver and sense am
 .. image:: column_layout.png
    :width: 30%
 
-The drawn column from its Magic Tcl layout (doc/make_layout_plot.py on the layout that
-``make views`` builds).
+The drawn column from its Magic Tcl layout (``make layout-plot``: doc/make_layout_plot.py on the
+column that ``make layout`` builds).
 
 Ports
 -----
@@ -360,8 +360,8 @@ compares the predicted access with a whole-macro read at codes 3 and 7 at every 
      - at most 15
 
 .. list-table:: Read-failure probability of a word, from the model (parameters from the model bench
-   at each corner, ``make model-runs`` on commit 3a13ace; the model bench in run C7 gives the same
-   parameters)
+   at each corner, ``make model-runs`` on commit 3a13ace; model/table.py --gather on the model
+   bench's runs in run C10 gives the same parameters)
    :header-rows: 1
 
    * - Code
@@ -384,7 +384,7 @@ compares the predicted access with a whole-macro read at codes 3 and 7 at every 
      - 4e-26
    * - 3
      - below 1e-60
-     - 2e-62
+     - below 1e-60
      - below 1e-60
      - below 1e-60
      - below 1e-60

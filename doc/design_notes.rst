@@ -119,7 +119,8 @@ March length
 
 CI over its CPU budget
    Run C7 took 378.2 CPU minutes against CI's 300, 230 of them in the march (43 to 50 a corner),
-   and runs C8 and C9, with the same figures, 404.1 and 378.6.
+   and runs C8, C9 and C10, with the same figures, 404.1, 378.6 and 422.3 (55.4 in the march at
+   ff in C10).
    The solver options, the damped package ring and the two-part march above brought it down from
    about two hours a corner, and the 0.25 ns step limit tried above saved nothing. At tt the
    checkerboard part takes 13,244 steps, four fifths of them shorter than the 0.1 ns limit, set by

@@ -61,6 +61,8 @@ The figures below come from run C7: `.ci/run` on a clean clone of commit 94a2dee
 | sequencer bench and reset test (errors) | 0 and 0 | | | | | 0 | RTL and mapped netlist in Icarus |
 | sequencer flow: route violations; setup and hold slack at slow and fast (ns) | 0; 0.446 and 0.207 slow, 0.951 and 0.118 fast | | | | | 0; at least 0 | routed sequencer, OpenSTA with parasitics, 5% derate |
 
+For the stretch rows (power-down current, access and split at code 3, trimmed code) signoff's own notes say "measured on the schematic" or "met on the schematic", although the trim and leakage runs simulate the same extracted leaves as the binding rows: the cells file of each of those runs in build/signoff/ebepacketsram/spec names the five drawn leaves as "extracted by Magic" (read in run C10). The View column gives what was simulated.
+
 The write energy is the one binding row not met. It is listed in signoff/pending as out of reach, with its breakdown and the eight attempts recorded in the design notes. Read access at ss is 2.14 ns against the 4.0 ns limit. The specification's crossings, run outside CI by `make crossings`, are recorded in the design notes.
 
 ## CPU time
@@ -84,7 +86,7 @@ CI's budget is 300 CPU-minutes and 60 minutes on 8 cores. Run C7 took 51 minutes
 
 The flow and the logic bench print no CPU figure of their own; the flow took 0.9 CPU-minutes (user plus system of `time make -f flow/flow.mk flow` in a clean environment on commit fa0bfc6, whose flow and sequencer are those of run C7). The remaining 1.2 of the 378.2 CPU-minutes are the logic bench, the installation, the tests, the layout and the column configuration.
 
-Run C8, the same check on a clean clone of commit 9c6f63f (documents, plots and the pending list changed), gave the same figures in 55 minutes and 404.1 CPU-minutes, 245.3 of them in the march, and run C9 on commit 5d301a6 the same figures in 51 minutes and 378.6 CPU-minutes, so the CPU time of identical runs on this machine varies by about 7%. All three runs are within the 60 minutes but over the 300 CPU-minutes, and the pending list says so. The march takes 230 CPU-minutes: 46.1 at tt, 42.8 at ss, 49.9 at ff, 46.8 at sf and 44.2 at fs, each corner as two parts side by side (checkerboard and its inverse, 685 ns; walking ones with power-down, 415 ns). It runs the whole array and all sixteen columns on transistors, about 4,100 devices, at the rated 100 MHz clock. At tt the checkerboard part takes 13,244 time steps, four fifths of them below the 0.1 ns step limit, so a longer limit would save at most a tenth; the solver options and the step limit that carry every corner through are recorded in the design notes.
+Run C8, the same check on a clean clone of commit 9c6f63f (documents, plots and the pending list changed), gave the same figures in 55 minutes and 404.1 CPU-minutes, 245.3 of them in the march, and run C9 on commit 5d301a6 the same figures in 51 minutes and 378.6 CPU-minutes, and run C10 on commit 7a4ff6e (documents only changed) the same figures in 57 minutes and 422.3 CPU-minutes, 255.9 of them in the march (55.4 at ff), each bench 2 to 54% above its C7 time and the march 11%. The CPU time of identical runs on this machine thus varies by up to 12%. All four runs are within the 60 minutes but over the 300 CPU-minutes, and the pending list says so, as it does for the march's aim of 40 CPU-minutes at its slowest corner and the model bench's budget of 5 CPU-minutes a corner (5.3 at ff in run C7, 5.6 in run C10). The march takes 230 CPU-minutes: 46.1 at tt, 42.8 at ss, 49.9 at ff, 46.8 at sf and 44.2 at fs, each corner as two parts side by side (checkerboard and its inverse, 685 ns; walking ones with power-down, 415 ns). It runs the whole array and all sixteen columns on transistors, about 4,100 devices, at the rated 100 MHz clock. At tt the checkerboard part takes 13,244 time steps, four fifths of them below the 0.1 ns step limit, so a longer limit would save at most a tenth; the solver options and the step limit that carry every corner through are recorded in the design notes.
 
 ## Building and testing
 
