@@ -65,7 +65,8 @@ alter rhold_qb resistance = 1m
 dc vhold 0 $&supply 2m
 alter rhold_qb resistance = 1e15
 wrdata write_qb_low.data dc5.v(xcell.qb) dc6.v(xcell.q)
-* analysis time for the README's CPU table
-rusage time
+* CPU time of this run for the README's CPU table, the kernel's count for this ngspice process;
+* ngspice's own analysis time is elapsed time, which also counts the time spent waiting for a core
+shell cp /proc/${PPID}/stat ngspice.stat
 .endc
 .end

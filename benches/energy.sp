@@ -79,7 +79,8 @@ wrdata waves.data i(vsupply) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout
 + i(v.xsram.vmeter_vdd_sequencer) i(v.xsram.vmeter_vddp_decoder)
 + i(v.xsram.vmeter_vddp_delay) i(v.xsram.vmeter_vddp_drivers)
 + i(v.xsram.vmeter_vddp_precharge) i(v.xsram.vmeter_vddp_sense)
-* analysis time for the README's CPU table
-rusage time
+* CPU time of this run for the README's CPU table, the kernel's count for this ngspice process;
+* ngspice's own analysis time is elapsed time, which also counts the time spent waiting for a core
+shell cp /proc/${PPID}/stat ngspice.stat
 .endc
 .end

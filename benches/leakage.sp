@@ -55,7 +55,8 @@ wrdata waves.data i(vsupply) v(xsram.vddp) v(xsram.sleep) i(v.xsram.vmeter_vdd_c
 + i(v.xsram.vmeter_vdd_delay) i(v.xsram.vmeter_vdd_drivers)
 + i(v.xsram.vmeter_vdd_header) i(v.xsram.vmeter_vdd_precharge)
 + i(v.xsram.vmeter_vdd_sense) i(v.xsram.vmeter_vdd_sequencer)
-* analysis time for the README's CPU table
-rusage time
+* CPU time of this run for the README's CPU table, the kernel's count for this ngspice process;
+* ngspice's own analysis time is elapsed time, which also counts the time spent waiting for a core
+shell cp /proc/${PPID}/stat ngspice.stat
 .endc
 .end

@@ -44,7 +44,5 @@ tran 0.1n 50.5n uic
 wrdata waves.data v(clk) v(xsram.rwl_en_d) v(xsram.sae) v(dout0) v(dout1) v(dout2) v(dout3)
 + v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13)
 + v(dout14) v(dout15)
-* analysis time for the README's CPU table
-rusage time
 .endc
 .end

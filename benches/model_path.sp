@@ -36,7 +36,5 @@ set wr_vecnames
 save v(clk) v(rwl_en_d)
 tran 0.25n 40.5n uic
 wrdata waves.data v(clk) v(rwl_en_d)
-* analysis time for the README's CPU table
-rusage time
 .endc
 .end

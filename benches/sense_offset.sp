@@ -134,7 +134,8 @@ if faults eq 0
 else
   echo "error: $&faults trials gave no clean decision, offset not measured"
 end
-* analysis time for the README's CPU table
-rusage time
+* CPU time of this run for the README's CPU table, the kernel's count for this ngspice process;
+* ngspice's own analysis time is elapsed time, which also counts the time spent waiting for a core
+shell cp /proc/${PPID}/stat ngspice.stat
 .endc
 .end

@@ -75,7 +75,8 @@ wrdata waves.data v(clk) v(xsram.rwl_en_d) v(xsram.sae) v(dout0) v(dout1) v(dout
 + v(xsram.xarray.xcol11.blb) v(xsram.xarray.xcol12.bl) v(xsram.xarray.xcol12.blb)
 + v(xsram.xarray.xcol13.bl) v(xsram.xarray.xcol13.blb) v(xsram.xarray.xcol14.bl)
 + v(xsram.xarray.xcol14.blb) v(xsram.xarray.xcol15.bl) v(xsram.xarray.xcol15.blb)
-* analysis time for the README's CPU table
-rusage time
+* CPU time of this run for the README's CPU table, the kernel's count for this ngspice process;
+* ngspice's own analysis time is elapsed time, which also counts the time spent waiting for a core
+shell cp /proc/${PPID}/stat ngspice.stat
 .endc
 .end

@@ -54,7 +54,8 @@ tran 0.25n 125.0n uic
 wrdata waves.data v(clk) v(xsram.vddp) v(xsram.sleep) v(vdd) i(vsupply) v(dout0) v(dout1) v(dout2)
 + v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11)
 + v(dout12) v(dout13) v(dout14) v(dout15)
-* analysis time for the README's CPU table
-rusage time
+* CPU time of this run for the README's CPU table, the kernel's count for this ngspice process;
+* ngspice's own analysis time is elapsed time, which also counts the time spent waiting for a core
+shell cp /proc/${PPID}/stat ngspice.stat
 .endc
 .end

@@ -92,7 +92,8 @@ end
 echo "write_one_ns = $&write_one_ns"
 echo "write_zero_ns = $&write_zero_ns"
 echo "write_ns = $&write_ns"
-* analysis time for the README's CPU table
-rusage time
+* CPU time of this run for the README's CPU table, the kernel's count for this ngspice process;
+* ngspice's own analysis time is elapsed time, which also counts the time spent waiting for a core
+shell cp /proc/${PPID}/stat ngspice.stat
 .endc
 .end

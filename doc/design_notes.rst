@@ -126,6 +126,36 @@ CI over its CPU budget
    checkerboard part takes 13,244 steps, four fifths of them shorter than the 0.1 ns limit, set by
    the edges of each 10 ns cycle, so what is left is the cost of 4,100 devices on transistors at
    the rated clock. No fix is kept; the budget stands unmet on the pending list.
+   Run C11, on commit 604db7d with the same figures, took 432.3 CPU minutes, 270.9 of them in the
+   march (58.7 at ff).
+
+Levers measured on a slice of the march
+   Scratch runs of the first 130 ns of the checkerboard part at tt (supply ramp, reset, wake-up and
+   the first writes), from the run folder of run C11, with ngspice's ``rusage all``: 2,324 accepted
+   and 594 rejected time points, 8,512 Newton iterations (2.9 a time point), 90% of the analysis
+   in device load, 34 ms an iteration, so the cost is the PSP evaluations of about 4,100 devices.
+   Sparse 1.3 in place of KLU took 20% more. Run alone the slice took 289 CPU seconds, and 328 to
+   349 with eight copies side by side on the eight cores, 12% more from the shared machine alone.
+   The gate-level sequencer in place of the d_cosim one took 391 seconds, about a third more (run
+   beside four other slices; the march keeps d_cosim).
+   Run side by side, five at a time, against 328 seconds for the netlist as built: the sense
+   amplifiers with their parallel fingers and dummies merged into one device a group (56 devices
+   to 34) took 306 seconds (6.6% less), a two-inverter DIN delay in place of six inverters 317
+   (3.5% less), and both 299 (8.8% less), with the same iteration counts within 1%. These are the
+   two element-count levers that a redrawn sense amplifier and a shorter hold delay could give;
+   over the whole-macro benches together they come to about 35 of the 132 CPU minutes that run
+   C11 is over, so neither was built: each changes the drawn leaf or the write's hold margin, and
+   every figure that the documents give.
+
+ngspice's analysis time is elapsed time
+   The CPU table read each deck's "Total analysis time" as its CPU time. In run C11 the
+   checkerboard part of the march at ff gave 3,024 seconds of analysis time against 2,206 CPU
+   seconds that the march bench took from the kernel for the same process, and an ngspice run held
+   stopped for 8 seconds counted them in its analysis time, so the figure is elapsed time and
+   counts the time a run waits for a core; the table's sum (437.5 minutes) came out above the
+   432.3 CPU minutes that CI measured. Each deck run by sign-off now copies the /proc stat line of
+   its ngspice process into ngspice.stat at its end, and scripts/cpu_table.py takes user plus
+   system time from it, with tests on a known line and on garbled ones.
 
 A failed sample read as a correct word
    With the transient aborted by "timestep too small", every DOUT sample failed to measure, and a

@@ -1,16 +1,20 @@
 #!/usr/bin/env python3
 """Prints the CPU time of each bench of a sign-off run as a Markdown table.
 
-Deck runs report ngspice's own analysis time (rusage) in run.log; command benches
-print NAME_cpu_s figures of their own in command.log.
+Deck runs leave ngspice.stat, the kernel's /proc stat line of their ngspice process copied at the
+end of the deck, whose user and system times (fields 14 and 15, in clock ticks) are the run's CPU
+time. ngspice's own "Total analysis time" is elapsed time, which also counts the time a run waits
+for a core, so it is not used. Command benches print NAME_cpu_s figures of their own in command.log.
 """
 
 import argparse
+import os
 import re
 import sys
 from pathlib import Path
 
-ANALYSIS = re.compile(r"^Total analysis time \(seconds\) = (\S+)", re.M)
+# the stat line: pid, the command in parentheses, then the fields from the state on
+STAT = re.compile(r"^\d+ \(.*\) (.+)$")
 COMMAND = re.compile(r"^(?:\w+_)?cpu_s = (\S+)", re.M)
 
 
@@ -24,11 +28,20 @@ def run_seconds(folder):
     if command.exists():
         found = COMMAND.findall(command.read_text(errors="replace"))
         return sum(float(value) for value in found) if found else None
-    log = folder / "run.log"
-    if log.exists():
-        found = ANALYSIS.findall(log.read_text(errors="replace"))
-        return sum(float(value) for value in found) if found else None
+    stat = folder / "ngspice.stat"
+    if stat.exists():
+        return stat_seconds(stat.read_text(errors="replace"), os.sysconf("SC_CLK_TCK"))
     return None
+
+
+def stat_seconds(text, ticks_per_second):
+    """User plus system seconds from a /proc stat line."""
+    match = STAT.match(text.strip())
+    fields = match.group(1).split() if match else []
+    # fields 14 and 15 of the line are the 12th and 13th after the command
+    if len(fields) < 13 or not fields[11].isdigit() or not fields[12].isdigit():
+        raise TableError(f"not a /proc stat line: {text.strip()[:60]!r}")
+    return (int(fields[11]) + int(fields[12])) / ticks_per_second
 
 
 def bench_times(spec):

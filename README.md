@@ -67,7 +67,7 @@ The write energy is the one binding row not met. It is listed in signoff/pending
 
 ## CPU time
 
-CI's budget is 300 CPU-minutes and 60 minutes on 8 cores. Run C7 took 51 minutes on 8 cores and 378.2 CPU-minutes. Each bench's CPU time in that run is ngspice's own analysis time from each run's log, or the CPU time that a command bench prints (`python3 scripts/cpu_table.py build/signoff/ebepacketsram`):
+CI's budget is 300 CPU-minutes and 60 minutes on 8 cores. Run C7 took 51 minutes on 8 cores and 378.2 CPU-minutes. The table gives each bench's time in that run (`python3 scripts/cpu_table.py build/signoff/ebepacketsram` as it then was): for the march and the model, the CPU time that the command bench prints, taken from the kernel for each ngspice process; for the deck benches, ngspice's own analysis time from each run's log, which turned out to be elapsed time (design notes), so those rows also count the time a run waited for a core and are not CPU times. Each deck now copies the kernel's CPU count for its ngspice process into its run folder, and the table script reads that:
 
 | bench | runs | CPU-min | largest run (CPU-min) |
 |---|---|---|---|
@@ -84,9 +84,9 @@ CI's budget is 300 CPU-minutes and 60 minutes on 8 cores. Run C7 took 51 minutes
 | write | 5 | 4.1 | 0.9 (fs) |
 | all reported | | 376.1 | |
 
-The flow and the logic bench print no CPU figure of their own; the flow took 0.9 CPU-minutes (user plus system of `time make -f flow/flow.mk flow` in a clean environment on commit fa0bfc6, whose flow and sequencer are those of run C7). The remaining 1.2 of the 378.2 CPU-minutes are the logic bench, the installation, the tests, the layout and the column configuration.
+The flow and the logic bench print no CPU figure of their own; the flow took 0.9 CPU-minutes (user plus system of `time make -f flow/flow.mk flow` in a clean environment on commit fa0bfc6, whose flow and sequencer are those of run C7). The rest of CI is the logic bench, the installation, the tests, the layout, the planted faults and the column configuration; with the deck rows in elapsed time, the table's sum does not split CI's CPU time between them (in run C11 it came to 437.5 minutes, above CI's 432.3).
 
-Run C8, the same check on a clean clone of commit 9c6f63f (documents, plots and the pending list changed), gave the same figures in 55 minutes and 404.1 CPU-minutes, 245.3 of them in the march, and run C9 on commit 5d301a6 the same figures in 51 minutes and 378.6 CPU-minutes, and run C10 on commit 7a4ff6e (documents only changed) the same figures in 57 minutes and 422.3 CPU-minutes, 255.9 of them in the march (55.4 at ff), each bench 2 to 54% above its C7 time and the march 11%. The CPU time of identical runs on this machine thus varies by up to 12%. All four runs are within the 60 minutes but over the 300 CPU-minutes, and the pending list says so, as it does for the march's aim of 40 CPU-minutes at its slowest corner and the model bench's budget of 5 CPU-minutes a corner (5.3 at ff in run C7, 5.6 in run C10). The march takes 230 CPU-minutes: 46.1 at tt, 42.8 at ss, 49.9 at ff, 46.8 at sf and 44.2 at fs, each corner as two parts side by side (checkerboard and its inverse, 685 ns; walking ones with power-down, 415 ns). It runs the whole array and all sixteen columns on transistors, about 4,100 devices, at the rated 100 MHz clock. At tt the checkerboard part takes 13,244 time steps, four fifths of them below the 0.1 ns step limit, so a longer limit would save at most a tenth; the solver options and the step limit that carry every corner through are recorded in the design notes.
+Run C8, the same check on a clean clone of commit 9c6f63f (documents, plots and the pending list changed), gave the same figures in 55 minutes and 404.1 CPU-minutes, 245.3 of them in the march, and run C9 on commit 5d301a6 the same figures in 51 minutes and 378.6 CPU-minutes, and run C10 on commit 7a4ff6e (documents only changed) the same figures in 57 minutes and 422.3 CPU-minutes, 255.9 of them in the march (55.4 at ff), each bench 2 to 54% above its C7 time and the march 11%. The CPU time of identical runs on this machine thus varies by up to 12%. Run C11 on commit 604db7d (documents and the pending list changed) gave the same figures in 58 minutes and 432.3 CPU-minutes, 270.9 of them in the march (58.7 at ff) and 24.5 in the model bench (5.2 at ff). All five runs are within the 60 minutes but over the 300 CPU-minutes, and the pending list says so, as it does for the march's aim of 40 CPU-minutes at its slowest corner and the model bench's budget of 5 CPU-minutes a corner (5.3 at ff in run C7, 5.6 in run C10). The march takes 230 CPU-minutes: 46.1 at tt, 42.8 at ss, 49.9 at ff, 46.8 at sf and 44.2 at fs, each corner as two parts side by side (checkerboard and its inverse, 685 ns; walking ones with power-down, 415 ns). It runs the whole array and all sixteen columns on transistors, about 4,100 devices, at the rated 100 MHz clock. At tt the checkerboard part takes 13,244 time steps, four fifths of them below the 0.1 ns step limit, so a longer limit would save at most a tenth; the solver options and the step limit that carry every corner through are recorded in the design notes, with the element-count levers measured on a slice of the march (8.8% less CPU for the sense amplifiers' fingers merged and a two-inverter DIN delay together).
 
 ## Building and testing
 
