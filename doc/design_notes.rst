@@ -127,7 +127,8 @@ CI over its CPU budget
    the edges of each 10 ns cycle, so what is left is the cost of 4,100 devices on transistors at
    the rated clock. No fix is kept; the budget stands unmet on the pending list.
    Run C11, on commit 604db7d with the same figures, took 432.3 CPU minutes, 270.9 of them in the
-   march (58.7 at ff).
+   march (58.7 at ff), and run C12 on commit 158758f 390.6, 241.6 of them in the march (52.1 at
+   ff).
 
 Levers measured on a slice of the march
    Scratch runs of the first 130 ns of the checkerboard part at tt (supply ramp, reset, wake-up and
@@ -135,9 +136,11 @@ Levers measured on a slice of the march
    and 594 rejected time points, 8,512 Newton iterations (2.9 a time point), 90% of the analysis
    in device load, 34 ms an iteration, so the cost is the PSP evaluations of about 4,100 devices.
    Sparse 1.3 in place of KLU took 20% more. Run alone the slice took 289 CPU seconds, and 328 to
-   349 with eight copies side by side on the eight cores, 12% more from the shared machine alone.
-   The gate-level sequencer in place of the d_cosim one took 391 seconds, about a third more (run
-   beside four other slices; the march keeps d_cosim).
+   349 with eight copies side by side on the eight cores, 16% more on average from the shared
+   machine alone.
+   The gate-level sequencer in place of the d_cosim one took 391 seconds against 328 for the
+   d_cosim slice run beside it, a fifth more at least, since it started some minutes before the
+   others (the march keeps d_cosim).
    Run side by side, five at a time, against 328 seconds for the netlist as built: the sense
    amplifiers with their parallel fingers and dummies merged into one device a group (56 devices
    to 34) took 306 seconds (6.6% less), a two-inverter DIN delay in place of six inverters 317
@@ -155,7 +158,9 @@ ngspice's analysis time is elapsed time
    counts the time a run waits for a core; the table's sum (437.5 minutes) came out above the
    432.3 CPU minutes that CI measured. Each deck run by sign-off now copies the /proc stat line of
    its ngspice process into ngspice.stat at its end, and scripts/cpu_table.py takes user plus
-   system time from it, with tests on a known line and on garbled ones.
+   system time from it, with tests on a known line and on garbled ones. In run C12 the table's
+   rows add up to 362.4 of CI's 390.6 CPU minutes, and the trim bench takes 40.5 of them, where
+   its analysis time had shown 75.9 minutes in run C11.
 
 A failed sample read as a correct word
    With the transient aborted by "timestep too small", every DOUT sample failed to measure, and a

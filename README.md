@@ -39,7 +39,7 @@ Every whole-macro bench feeds VDD through 0.5 ohm and 1 nH, the package of a bon
 
 ## Results
 
-The figures below come from run C7: `.ci/run` on a clean clone of commit 94a2dee with an empty HOME on 8 cores (SIGNOFF PASS for the column, SIGNOFF OPEN for the macro with 18 of 19 rows met and write_energy on the pending list; 2 of 2 planted faults caught in each configuration). "Extracted column" means the drawn cell, precharge, write driver, sense amplifier and word-line driver from their extracted layouts, with the rest of the macro on its schematic with estimated wire loads and the sequencer as kit cells on transistors (in the march, in d_cosim with each corner's Liberty timing). The column configuration (signoff/column.toml) passes on its own: zero DRC errors, an LVS match for every drawn leaf and the column, and the write row on the extracted column at every corner.
+The figures below come from run C7: `.ci/run` on a clean clone of commit 94a2dee with an empty HOME on 8 cores (SIGNOFF PASS for the column, SIGNOFF OPEN for the macro with 18 of 19 rows met and write_energy on the pending list; 2 of 2 planted faults caught in each configuration). Runs C8 to C12, on later commits with the same circuits and stimulus, printed the same figures and verdicts. "Extracted column" means the drawn cell, precharge, write driver, sense amplifier and word-line driver from their extracted layouts, with the rest of the macro on its schematic with estimated wire loads and the sequencer as kit cells on transistors (in the march, in d_cosim with each corner's Liberty timing). The column configuration (signoff/column.toml) passes on its own: zero DRC errors, an LVS match for every drawn leaf and the column, and the write row on the extracted column at every corner.
 
 | Row | tt | ss | ff | sf | fs | Limit | View |
 |---|---|---|---|---|---|---|---|
@@ -67,26 +67,28 @@ The write energy is the one binding row not met. It is listed in signoff/pending
 
 ## CPU time
 
-CI's budget is 300 CPU-minutes and 60 minutes on 8 cores. Run C7 took 51 minutes on 8 cores and 378.2 CPU-minutes. The table gives each bench's time in that run (`python3 scripts/cpu_table.py build/signoff/ebepacketsram` as it then was): for the march and the model, the CPU time that the command bench prints, taken from the kernel for each ngspice process; for the deck benches, ngspice's own analysis time from each run's log, which turned out to be elapsed time (design notes), so those rows also count the time a run waited for a core and are not CPU times. Each deck now copies the kernel's CPU count for its ngspice process into its run folder, and the table script reads that:
+CI's budget is 300 CPU-minutes and 60 minutes on 8 cores. Run C12, on a clean clone of commit 158758f with an empty HOME, took 52 minutes on 8 cores and 390.6 CPU-minutes. The table gives each bench's CPU time in that run (`python3 scripts/cpu_table.py build/signoff/ebepacketsram`): user plus system time of each ngspice process, which the march and model benches take from the kernel as each process ends and each deck copies from /proc at its end:
 
 | bench | runs | CPU-min | largest run (CPU-min) |
 |---|---|---|---|
-| cell_margins | 100 | 1.1 | 0.0 (ss_sample_2) |
-| energy | 1 | 8.8 | 8.8 (tt) |
+| cell_margins | 100 | 1.0 | 0.0 (ff_sample_12) |
+| energy | 1 | 7.2 | 7.2 (tt) |
 | flow | 1 | not reported by tt | |
-| leakage | 2 | 6.0 | 3.2 (ff_temp_85) |
+| leakage | 2 | 6.3 | 3.2 (ff_temp_85) |
 | logic | 1 | not reported by tt | |
-| march | 5 | 229.7 | 49.9 (ff) |
-| model | 5 | 24.2 | 5.3 (ff) |
-| sense_offset | 100 | 20.6 | 0.4 (ff_sample_1) |
-| trim | 5 | 59.8 | 13.1 (ff) |
-| wakeup | 5 | 21.6 | 5.1 (ff) |
-| write | 5 | 4.1 | 0.9 (fs) |
-| all reported | | 376.1 | |
+| march | 5 | 241.6 | 52.1 (ff) |
+| model | 5 | 22.2 | 4.8 (ff) |
+| sense_offset | 100 | 19.5 | 0.3 (fs_sample_16) |
+| trim | 5 | 40.5 | 8.9 (ff) |
+| wakeup | 5 | 20.7 | 4.8 (ff) |
+| write | 5 | 3.4 | 0.7 (ff) |
+| all reported | | 362.4 | |
 
-The flow and the logic bench print no CPU figure of their own; the flow took 0.9 CPU-minutes (user plus system of `time make -f flow/flow.mk flow` in a clean environment on commit fa0bfc6, whose flow and sequencer are those of run C7). The rest of CI is the logic bench, the installation, the tests, the layout, the planted faults and the column configuration; with the deck rows in elapsed time, the table's sum does not split CI's CPU time between them (in run C11 it came to 437.5 minutes, above CI's 432.3).
+The flow and the logic bench print no CPU figure of their own; the flow took 0.9 CPU-minutes (user plus system of `time make -f flow/flow.mk flow` in a clean environment on commit fa0bfc6, whose flow and sequencer are those of run C12). The other 28.2 of the 390.6 CPU-minutes are the planted faults, whose benches run again on patched copies, the flow, the logic bench, the installation, the tests, the layout and the column configuration.
 
-Run C8, the same check on a clean clone of commit 9c6f63f (documents, plots and the pending list changed), gave the same figures in 55 minutes and 404.1 CPU-minutes, 245.3 of them in the march, and run C9 on commit 5d301a6 the same figures in 51 minutes and 378.6 CPU-minutes, and run C10 on commit 7a4ff6e (documents only changed) the same figures in 57 minutes and 422.3 CPU-minutes, 255.9 of them in the march (55.4 at ff), each bench 2 to 54% above its C7 time and the march 11%. The CPU time of identical runs on this machine thus varies by up to 12%. Run C11 on commit 604db7d (documents and the pending list changed) gave the same figures in 58 minutes and 432.3 CPU-minutes, 270.9 of them in the march (58.7 at ff) and 24.5 in the model bench (5.2 at ff). All five runs are within the 60 minutes but over the 300 CPU-minutes, and the pending list says so, as it does for the march's aim of 40 CPU-minutes at its slowest corner and the model bench's budget of 5 CPU-minutes a corner (5.3 at ff in run C7, 5.6 in run C10). The march takes 230 CPU-minutes: 46.1 at tt, 42.8 at ss, 49.9 at ff, 46.8 at sf and 44.2 at fs, each corner as two parts side by side (checkerboard and its inverse, 685 ns; walking ones with power-down, 415 ns). It runs the whole array and all sixteen columns on transistors, about 4,100 devices, at the rated 100 MHz clock. At tt the checkerboard part takes 13,244 time steps, four fifths of them below the 0.1 ns step limit, so a longer limit would save at most a tenth; the solver options and the step limit that carry every corner through are recorded in the design notes, with the element-count levers measured on a slice of the march (8.8% less CPU for the sense amplifiers' fingers merged and a two-inverter DIN delay together).
+The runs before C12 gave the same figures: C7 on commit 94a2dee in 51 minutes and 378.2 CPU-minutes, C8 on 9c6f63f in 55 and 404.1, C9 on 5d301a6 in 51 and 378.6, C10 on 7a4ff6e in 57 and 422.3, and C11 on 604db7d in 58 and 432.3. Their tables gave the deck benches in ngspice's own analysis time, which is elapsed time (design notes): the trim bench showed 75.9 minutes that way in run C11 against 40.5 CPU-minutes in run C12. The march's CPU time, always taken from the kernel, was 229.7 in run C7, 255.9 in C10, 270.9 in C11 and 241.6 in C12, so identical runs on this machine vary by up to 18% in the march and 14% in the whole. All six runs are within the 60 minutes but over the 300 CPU-minutes, and the pending list says so, as it does for the march's aim of 40 CPU-minutes at its slowest corner. The model bench's budget of 5 CPU-minutes a corner was met in run C12 (4.8 at ff) and missed in runs C7, C10 and C11 (5.3, 5.6 and 5.2 at ff), so it stays on the list too.
+
+In run C12 the march takes 48.4 CPU-minutes at tt, 45.0 at ss, 52.1 at ff, 49.3 at sf and 46.7 at fs, each corner as two parts side by side (checkerboard and its inverse, 685 ns; walking ones with power-down, 415 ns). It runs the whole array and all sixteen columns on transistors, about 4,100 devices, at the rated 100 MHz clock. At tt the checkerboard part takes 13,244 time steps, four fifths of them below the 0.1 ns step limit, so a longer limit would save at most a tenth; the solver options and the step limit that carry every corner through are recorded in the design notes, with the element-count levers measured on a slice of the march (8.8% less CPU for the sense amplifiers' fingers merged and a two-inverter DIN delay together).
 
 ## Building and testing
 
