@@ -127,14 +127,15 @@ CI over its CPU budget
    the edges of each 10 ns cycle, so what is left is the cost of 4,100 devices on transistors at
    the rated clock. No fix is kept; the budget stands unmet on the pending list.
    Run C11, on commit 604db7d with the same figures, took 432.3 CPU minutes, 270.9 of them in the
-   march (58.7 at ff), and run C12 on commit 158758f 390.6, 241.6 of them in the march (52.1 at
-   ff).
+   march (58.7 at ff), run C12 on commit 158758f 390.6, 241.6 of them in the march (52.1 at ff),
+   and run C13 on commit ac124cd 358.1, 219.3 of them in the march (47.5 at ff).
 
 Levers measured on a slice of the march
    Scratch runs of the first 130 ns of the checkerboard part at tt (supply ramp, reset, wake-up and
-   the first writes), from the run folder of run C11, with ngspice's ``rusage all``: 2,324 accepted
-   and 594 rejected time points, 8,512 Newton iterations (2.9 a time point), 90% of the analysis
-   in device load, 34 ms an iteration, so the cost is the PSP evaluations of about 4,100 devices.
+   the first writes), from the run folder of run C11 (commit 604db7d), with ngspice's
+   ``rusage all``: 2,324 accepted and 594 rejected time points, 8,512 Newton iterations (2.9 a
+   time point), 90% of the analysis in device load, 34 ms an iteration, so the cost is the PSP
+   evaluations of about 4,100 devices.
    Sparse 1.3 in place of KLU took 20% more. Run alone the slice took 289 CPU seconds, and 328 to
    349 with eight copies side by side on the eight cores, 16% more on average from the shared
    machine alone.
@@ -438,7 +439,10 @@ Model bench over five CPU minutes
         - 273
 
    The CPU figures are those of the bench's five ngspice runs, measured while every core of the
-   machine was busy, and tt lies within a second of the budget.
+   machine was busy, and tt lies within a second of the budget. In CI the bench went over at ff in
+   runs C7, C10 and C11 (5.3, 5.6 and 5.2 CPU minutes) and stayed within it in runs C12 and C13
+   (4.8 at ff, 290.8 CPU seconds in C13), on the same decks; the row left the pending list after
+   run C13, with 3% to spare at ff, less than the machine's run-to-run spread.
 
 Energy
 ------

@@ -39,7 +39,7 @@ Every whole-macro bench feeds VDD through 0.5 ohm and 1 nH, the package of a bon
 
 ## Results
 
-The figures below come from run C7: `.ci/run` on a clean clone of commit 94a2dee with an empty HOME on 8 cores (SIGNOFF PASS for the column, SIGNOFF OPEN for the macro with 18 of 19 rows met and write_energy on the pending list; 2 of 2 planted faults caught in each configuration). Runs C8 to C12, on later commits with the same circuits and stimulus, printed the same figures and verdicts. "Extracted column" means the drawn cell, precharge, write driver, sense amplifier and word-line driver from their extracted layouts, with the rest of the macro on its schematic with estimated wire loads and the sequencer as kit cells on transistors (in the march, in d_cosim with each corner's Liberty timing). The column configuration (signoff/column.toml) passes on its own: zero DRC errors, an LVS match for every drawn leaf and the column, and the write row on the extracted column at every corner.
+The figures below come from run C7: `.ci/run` on a clean clone of commit 94a2dee with an empty HOME on 8 cores (SIGNOFF PASS for the column, SIGNOFF OPEN for the macro with 18 of 19 rows met and write_energy on the pending list; 2 of 2 planted faults caught in each configuration). Runs C8 to C13, on later commits with the same circuits and stimulus, printed the same figures and verdicts. "Extracted column" means the drawn cell, precharge, write driver, sense amplifier and word-line driver from their extracted layouts, with the rest of the macro on its schematic with estimated wire loads and the sequencer as kit cells on transistors (in the march, in d_cosim with each corner's Liberty timing). The column configuration (signoff/column.toml) passes on its own: zero DRC errors, an LVS match for every drawn leaf and the column, and the write row on the extracted column at every corner.
 
 | Row | tt | ss | ff | sf | fs | Limit | View |
 |---|---|---|---|---|---|---|---|
@@ -67,28 +67,28 @@ The write energy is the one binding row not met. It is listed in signoff/pending
 
 ## CPU time
 
-CI's budget is 300 CPU-minutes and 60 minutes on 8 cores. Run C12, on a clean clone of commit 158758f with an empty HOME, took 52 minutes on 8 cores and 390.6 CPU-minutes. The table gives each bench's CPU time in that run (`python3 scripts/cpu_table.py build/signoff/ebepacketsram`): user plus system time of each ngspice process, which the march and model benches take from the kernel as each process ends and each deck copies from /proc at its end:
+CI's budget is 300 CPU-minutes and 60 minutes on 8 cores. Run C13, on a clean clone of commit ac124cd with an empty HOME, took 49 minutes on 8 cores and 358.1 CPU-minutes. The table gives each bench's CPU time in that run (`python3 scripts/cpu_table.py build/signoff/ebepacketsram`): user plus system time of each ngspice process, which the march and model benches take from the kernel as each process ends and each deck copies from /proc at its end:
 
 | bench | runs | CPU-min | largest run (CPU-min) |
 |---|---|---|---|
-| cell_margins | 100 | 1.0 | 0.0 (ff_sample_12) |
-| energy | 1 | 7.2 | 7.2 (tt) |
+| cell_margins | 100 | 0.9 | 0.0 (ff_sample_8) |
+| energy | 1 | 7.4 | 7.4 (tt) |
 | flow | 1 | not reported by tt | |
-| leakage | 2 | 6.3 | 3.2 (ff_temp_85) |
+| leakage | 2 | 6.2 | 3.2 (ff_temp_85) |
 | logic | 1 | not reported by tt | |
-| march | 5 | 241.6 | 52.1 (ff) |
-| model | 5 | 22.2 | 4.8 (ff) |
-| sense_offset | 100 | 19.5 | 0.3 (fs_sample_16) |
-| trim | 5 | 40.5 | 8.9 (ff) |
-| wakeup | 5 | 20.7 | 4.8 (ff) |
-| write | 5 | 3.4 | 0.7 (ff) |
-| all reported | | 362.4 | |
+| march | 5 | 219.3 | 47.5 (ff) |
+| model | 5 | 22.6 | 4.8 (ff) |
+| sense_offset | 100 | 17.0 | 0.2 (tt_sample_20) |
+| trim | 5 | 36.3 | 8.0 (ff) |
+| wakeup | 5 | 19.2 | 4.2 (ff) |
+| write | 5 | 2.8 | 0.6 (fs) |
+| all reported | | 331.7 | |
 
-The flow and the logic bench print no CPU figure of their own; the flow took 0.9 CPU-minutes (user plus system of `time make -f flow/flow.mk flow` in a clean environment on commit fa0bfc6, whose flow and sequencer are those of run C12). The other 28.2 of the 390.6 CPU-minutes are the planted faults, whose benches run again on patched copies, the flow, the logic bench, the installation, the tests, the layout and the column configuration.
+The flow and the logic bench print no CPU figure of their own; the flow took 0.9 CPU-minutes (user plus system of `time make -f flow/flow.mk flow` in a clean environment on commit fa0bfc6, whose flow and sequencer are those of run C13). The other 26.4 of the 358.1 CPU-minutes are the planted faults, whose benches run again on patched copies, the flow, the logic bench, the installation, the tests, the layout and the column configuration.
 
-The runs before C12 gave the same figures: C7 on commit 94a2dee in 51 minutes and 378.2 CPU-minutes, C8 on 9c6f63f in 55 and 404.1, C9 on 5d301a6 in 51 and 378.6, C10 on 7a4ff6e in 57 and 422.3, and C11 on 604db7d in 58 and 432.3. Their tables gave the deck benches in ngspice's own analysis time, which is elapsed time (design notes): the trim bench showed 75.9 minutes that way in run C11 against 40.5 CPU-minutes in run C12. The march's CPU time, always taken from the kernel, was 229.7 in run C7, 255.9 in C10, 270.9 in C11 and 241.6 in C12, so identical runs on this machine vary by up to 18% in the march and 14% in the whole. All six runs are within the 60 minutes but over the 300 CPU-minutes, and the pending list says so, as it does for the march's aim of 40 CPU-minutes at its slowest corner. The model bench's budget of 5 CPU-minutes a corner was met in run C12 (4.8 at ff) and missed in runs C7, C10 and C11 (5.3, 5.6 and 5.2 at ff), so it stays on the list too.
+The runs before C13 gave the same figures: C7 on commit 94a2dee in 51 minutes and 378.2 CPU-minutes, C8 on 9c6f63f in 55 and 404.1, C9 on 5d301a6 in 51 and 378.6, C10 on 7a4ff6e in 57 and 422.3, C11 on 604db7d in 58 and 432.3, and C12 on 158758f in 52 and 390.6. Up to C11 their tables gave the deck benches in ngspice's own analysis time, which is elapsed time (design notes): the trim bench showed 75.9 minutes that way in run C11 against 40.5 CPU-minutes in run C12 and 36.3 in run C13. The march's CPU time, always taken from the kernel, was 229.7 in run C7, 255.9 in C10, 270.9 in C11, 241.6 in C12 and 219.3 in C13, so identical runs on this machine vary by up to 24% in the march and 21% in the whole. All seven runs are within the 60 minutes but over the 300 CPU-minutes, and the pending list says so, as it does for the march's aim of 40 CPU-minutes at its slowest corner. The model bench's budget of 5 CPU-minutes a corner is met in runs C12 and C13 (4.8 at ff in both, 4.2 to 4.8 a corner in C13), with 3% to spare at ff, and was missed in runs C7, C10 and C11 (5.3, 5.6 and 5.2 at ff) on the same model decks, so it holds only while the machine runs as it did in the last two runs.
 
-In run C12 the march takes 48.4 CPU-minutes at tt, 45.0 at ss, 52.1 at ff, 49.3 at sf and 46.7 at fs, each corner as two parts side by side (checkerboard and its inverse, 685 ns; walking ones with power-down, 415 ns). It runs the whole array and all sixteen columns on transistors, about 4,100 devices, at the rated 100 MHz clock. At tt the checkerboard part takes 13,244 time steps, four fifths of them below the 0.1 ns step limit, so a longer limit would save at most a tenth; the solver options and the step limit that carry every corner through are recorded in the design notes, with the element-count levers measured on a slice of the march (8.8% less CPU for the sense amplifiers' fingers merged and a two-inverter DIN delay together).
+In run C13 the march takes 44.1 CPU-minutes at tt, 40.6 at ss, 47.5 at ff, 45.0 at sf and 42.2 at fs, each corner as two parts side by side (checkerboard and its inverse, 685 ns; walking ones with power-down, 415 ns). It runs the whole array and all sixteen columns on transistors, about 4,100 devices, at the rated 100 MHz clock. At tt the checkerboard part takes 13,244 time steps in run C13, as in C7, four fifths of them below the 0.1 ns step limit, so a longer limit would save at most a tenth; the solver options and the step limit that carry every corner through are recorded in the design notes, with the element-count levers measured in scratch runs on a slice of the march from run C11's folder (8.8% less CPU for the sense amplifiers' fingers merged and a two-inverter DIN delay together).
 
 ## Building and testing
 
