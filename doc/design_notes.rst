@@ -441,8 +441,8 @@ Model bench over five CPU minutes
    The CPU figures are those of the bench's five ngspice runs, measured while every core of the
    machine was busy, and tt lies within a second of the budget. In CI the bench went over at ff in
    runs C7, C10 and C11 (5.3, 5.6 and 5.2 CPU minutes) and stayed within it in runs C12 and C13
-   (4.8 at ff, 290.8 CPU seconds in C13), on the same decks; the row left the pending list after
-   run C13, with 3% to spare at ff, less than the machine's run-to-run spread.
+   (4.8 at ff, 290.8 CPU seconds in C13), on the same decks, and went over again in run C14 (5.8
+   at ff, 346.3 CPU seconds); its row stays on the pending list.
 
 Energy
 ------

@@ -86,7 +86,7 @@ CI's budget is 300 CPU-minutes and 60 minutes on 8 cores. Run C13, on a clean cl
 
 The flow and the logic bench print no CPU figure of their own; the flow took 0.9 CPU-minutes (user plus system of `time make -f flow/flow.mk flow` in a clean environment on commit fa0bfc6, whose flow and sequencer are those of run C13). The other 26.4 of the 358.1 CPU-minutes are the planted faults, whose benches run again on patched copies, the flow, the logic bench, the installation, the tests, the layout and the column configuration.
 
-The runs before C13 gave the same figures: C7 on commit 94a2dee in 51 minutes and 378.2 CPU-minutes, C8 on 9c6f63f in 55 and 404.1, C9 on 5d301a6 in 51 and 378.6, C10 on 7a4ff6e in 57 and 422.3, C11 on 604db7d in 58 and 432.3, and C12 on 158758f in 52 and 390.6. Up to C11 their tables gave the deck benches in ngspice's own analysis time, which is elapsed time (design notes): the trim bench showed 75.9 minutes that way in run C11 against 40.5 CPU-minutes in run C12 and 36.3 in run C13. The march's CPU time, always taken from the kernel, was 229.7 in run C7, 255.9 in C10, 270.9 in C11, 241.6 in C12 and 219.3 in C13, so identical runs on this machine vary by up to 24% in the march and 21% in the whole. All seven runs are within the 60 minutes but over the 300 CPU-minutes, and the pending list says so, as it does for the march's aim of 40 CPU-minutes at its slowest corner. The model bench's budget of 5 CPU-minutes a corner is met in runs C12 and C13 (4.8 at ff in both, 4.2 to 4.8 a corner in C13), with 3% to spare at ff, and was missed in runs C7, C10 and C11 (5.3, 5.6 and 5.2 at ff) on the same model decks, so it holds only while the machine runs as it did in the last two runs.
+The runs before C13 gave the same figures: C7 on commit 94a2dee in 51 minutes and 378.2 CPU-minutes, C8 on 9c6f63f in 55 and 404.1, C9 on 5d301a6 in 51 and 378.6, C10 on 7a4ff6e in 57 and 422.3, C11 on 604db7d in 58 and 432.3, and C12 on 158758f in 52 and 390.6. Up to C11 their tables gave the deck benches in ngspice's own analysis time, which is elapsed time (design notes): the trim bench showed 75.9 minutes that way in run C11 against 40.5 CPU-minutes in run C12 and 36.3 in run C13. The march's CPU time, always taken from the kernel, was 229.7 in run C7, 255.9 in C10, 270.9 in C11, 241.6 in C12 and 219.3 in C13, so identical runs on this machine vary by up to 24% in the march and 21% in the whole. All seven runs are within the 60 minutes but over the 300 CPU-minutes, and the pending list says so, as it does for the march's aim of 40 CPU-minutes at its slowest corner. The model bench's budget of 5 CPU-minutes a corner was met in runs C12 and C13 (4.8 at ff in both, 4.2 to 4.8 a corner in C13) and missed in runs C7, C10, C11 and C14 (5.3, 5.6, 5.2 and 5.8 at ff) on the same model decks, so it stays on the pending list. Run C14, on commit cb007ab with the same figures, took 58 minutes and 425.3 CPU-minutes.
 
 In run C13 the march takes 44.1 CPU-minutes at tt, 40.6 at ss, 47.5 at ff, 45.0 at sf and 42.2 at fs, each corner as two parts side by side (checkerboard and its inverse, 685 ns; walking ones with power-down, 415 ns). It runs the whole array and all sixteen columns on transistors, about 4,100 devices, at the rated 100 MHz clock. At tt the checkerboard part takes 13,244 time steps in run C13, as in C7, four fifths of them below the 0.1 ns step limit, so a longer limit would save at most a tenth; the solver options and the step limit that carry every corner through are recorded in the design notes, with the element-count levers measured in scratch runs on a slice of the march from run C11's folder (8.8% less CPU for the sense amplifiers' fingers merged and a two-inverter DIN delay together).
 
