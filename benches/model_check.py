@@ -394,7 +394,8 @@ def main():
                 ("path", plain_deck(BENCHES / "model_path.sp", header, netlist)),
                 ("sense", sense_text),
                 ("delay", plain_deck(BENCHES / "model_delay.sp", header, netlist, [stdcell_include()])),
-                ("column", plain_deck(BENCHES / "model_column.sp", header, netlist))]
+                ("column", plain_deck(BENCHES / "model_column.sp", header, netlist)),
+                ("noise", plain_deck(BENCHES / "sense_noise.sp", header, netlist))]
         cpu = run_all(jobs, folder)
 
         column = echoed(folder / "column", ["read_current_a", "bitline_f", "read_q_v"])
@@ -403,6 +404,7 @@ def main():
         offsets = echoed(folder / "sense", [f"offset_{label}_mv" for label in ["baseline", *SHIFTED]]
                          + ["unclean_trials"])
         groups = offset_groups(offsets, fingers)
+        noise = echoed(folder / "noise", ["noise_uv"])["noise_uv"] * 1e-6
         small, large = RESOLUTION_SPLITS_V
         small_time, _ = resolution(folder / "sense", small, supply)
         large_time, output_large = resolution(folder / "sense", large, supply)
@@ -424,7 +426,7 @@ def main():
         "sense_delay": sense_delay, "resolution_split": large, "resolution_time": large_time,
         "regeneration_constant": read.regeneration_constant(small, small_time, large, large_time),
         "output_delay": output, "offset_mean": offsets["offset_baseline_mv"] * 1e-3,
-        "offset_sigma": read.offset_sigma(groups), "offset_groups": groups,
+        "offset_sigma": read.offset_sigma(groups), "offset_groups": groups, "noise_sigma": noise,
     }
     try:
         predictions = {code: read.predict(parameters, code) for code in range(read.TRIM_CODES)}
@@ -457,6 +459,7 @@ def main():
         "offset_mean_mv": parameters["offset_mean"] * 1e3,
         "offset_sigma_mv": parameters["offset_sigma"] * 1e3,
         "offset_unclean_trials": offsets["unclean_trials"],
+        "noise_uv": parameters["noise_sigma"] * 1e6,
     })
     for group in groups:
         figures[f"sensitivity_{group['name']}"] = group["sensitivity"]

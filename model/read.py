@@ -109,11 +109,19 @@ def q_function(x):
     return 0.5 * math.erfc(x / math.sqrt(2))
 
 
-def column_failure(split_v, offset_mean, offset_sigma):
-    """Chance that one column reads wrong: the offset, centred on its systematic part, exceeds the split."""
+def column_failure(split_v, offset_mean, offset_sigma, noise_sigma):
+    """Chance that one column reads wrong: the offset, centred on its systematic part, and the
+    amplifier's own noise together exceed the split.
+
+    The noise is an estimate, the input-referred noise of the amplifier held at its sampling-phase
+    bias and integrated over the sampling window's band, since ngspice has no periodic noise analysis.
+    """
     split_v = finite("split", split_v)
-    sigma = finite("offset sigma", offset_sigma, positive=True)
-    return q_function((split_v - abs(finite("offset mean", offset_mean))) / sigma)
+    offset = finite("offset sigma", offset_sigma, positive=True)
+    noise = finite("noise sigma", noise_sigma)
+    if noise < 0:
+        raise ModelError(f"noise sigma is {noise:g}, negative")
+    return q_function((split_v - abs(finite("offset mean", offset_mean))) / math.hypot(offset, noise))
 
 
 def word_failure(column_probability, bits=WORD_BITS):
@@ -181,7 +189,8 @@ def predict(parameters, code):
         resolution = resolution_time(resolving, parameters["resolution_split"], parameters["resolution_time"],
                                      parameters["regeneration_constant"])
         access = access_time(parameters["start_delay"], delay, resolution, parameters["output_delay"])
-        column = column_failure(split_v, parameters["offset_mean"], parameters["offset_sigma"])
+        column = column_failure(split_v, parameters["offset_mean"], parameters["offset_sigma"],
+                                parameters["noise_sigma"])
     except (KeyError, IndexError, TypeError) as error:
         raise ModelError(f"parameter missing: {error}") from None
     return {"code": code, "origin": origin, "split": split_v, "access": access, "resolution": resolution,

@@ -31,6 +31,7 @@ def parameters():
         "sense_delay": [0.6 * NS + 0.1 * NS * code for code in range(8)],
         "resolution_split": 0.2, "resolution_time": 0.3 * NS, "regeneration_constant": 20e-12,
         "output_delay": 0.4 * NS, "offset_mean": 0.005, "offset_sigma": 0.009,
+        "noise_sigma": 0.0004,
     }
 
 
@@ -91,8 +92,15 @@ def test_predict_at_code_3():
 
 def test_column_failure_subtracts_the_systematic_offset():
     # (50 - 5) mV over 9 mV is five sigma
-    assert read.column_failure(0.05, 0.005, 0.009) == pytest.approx(2.8665e-7, rel=1e-3)
-    assert read.column_failure(0.05, -0.005, 0.009) == pytest.approx(2.8665e-7, rel=1e-3)
+    assert read.column_failure(0.05, 0.005, 0.009, 0.0) == pytest.approx(2.8665e-7, rel=1e-3)
+    assert read.column_failure(0.05, -0.005, 0.009, 0.0) == pytest.approx(2.8665e-7, rel=1e-3)
+
+
+def test_noise_adds_to_the_offset_in_quadrature():
+    # 9 mV of offset and 12 mV of noise make 15 mV, so 45 mV is three sigma, in either order
+    assert read.column_failure(0.05, 0.005, 0.009, 0.012) == pytest.approx(1.3499e-3, rel=1e-3)
+    assert read.column_failure(0.05, 0.005, 0.012, 0.009) == pytest.approx(1.3499e-3, rel=1e-3)
+    assert read.column_failure(0.05, 0.005, 0.009, 0.012) > read.column_failure(0.05, 0.005, 0.009, 0.0)
 
 
 def test_word_failure_over_sixteen_columns():
@@ -155,7 +163,7 @@ def test_missing_parameter_fails():
 
 def test_garbled_parameter_fails():
     for name, value in (("bitline_capacitance", "50f"), ("start_delay", float("nan")), ("offset_sigma", 0.0),
-                        ("precharge_release", None)):
+                        ("precharge_release", None), ("noise_sigma", -1e-4), ("noise_sigma", "0.2m")):
         with pytest.raises(read.ModelError):
             read.predict(dict(parameters(), **{name: value}), 3)
     with pytest.raises(read.ModelError):
