@@ -20,8 +20,12 @@ Lsupply supply_l vdd 1n
 Vhost vhost 0 {vdd}
 
 * host pins, each through 200 ohm with 0.1 ns edges
-* row 3 written six times with every bit toggling, the last four measured, then row 4 written
-* with its inverse and the two read in turn four times, every DOUT bit toggling
+* packet pattern: row 14 written, then rows 3, 12, 5 and 10 measured, each written with the inverse
+* of its power-up word, so every cell flips, DIN toggles and two to four address bits change
+* one-row pattern: row 3 written six times with every bit toggling, the last four measured
+* then row 4 written with the inverse of row 3 and the two read in turn four times, every DOUT bit
+* toggling
+* both patterns and the reads share one run, which pays for the supply ramp and the wake-up once
 .include $ROOT/build/benches/energy_pins.sp
 
 * next stage on every output, 10 fF and a kit inverter
@@ -43,42 +47,68 @@ Xsram clk rst_n en we addr0 addr1 addr2 addr3
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save i(vsupply) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
-+ v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
-+ v(xsram.xarray.xcol0.xcell3.q) v(xsram.xarray.xcol1.xcell3.q)
-+ v(xsram.xarray.xcol2.xcell3.q) v(xsram.xarray.xcol3.xcell3.q) v(xsram.xarray.xcol4.xcell3.q)
-+ v(xsram.xarray.xcol5.xcell3.q) v(xsram.xarray.xcol6.xcell3.q) v(xsram.xarray.xcol7.xcell3.q)
-+ v(xsram.xarray.xcol8.xcell3.q) v(xsram.xarray.xcol9.xcell3.q) v(xsram.xarray.xcol10.xcell3.q)
-+ v(xsram.xarray.xcol11.xcell3.q) v(xsram.xarray.xcol12.xcell3.q) v(xsram.xarray.xcol13.xcell3.q)
-+ v(xsram.xarray.xcol14.xcell3.q) v(xsram.xarray.xcol15.xcell3.q) i(v.xsram.vmeter_vdd_cells)
-+ i(v.xsram.vmeter_vdd_decap) i(v.xsram.vmeter_vdd_decoder) i(v.xsram.vmeter_vdd_delay)
-+ i(v.xsram.vmeter_vdd_drivers) i(v.xsram.vmeter_vdd_header) i(v.xsram.vmeter_vdd_precharge)
-+ i(v.xsram.vmeter_vdd_sense) i(v.xsram.vmeter_vdd_sequencer) i(v.xsram.vmeter_vddp_decoder)
-+ i(v.xsram.vmeter_vddp_delay) i(v.xsram.vmeter_vddp_drivers) i(v.xsram.vmeter_vddp_precharge)
-+ i(v.xsram.vmeter_vddp_sense)
+save i(vsupply) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8)
++ v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
++ v(xsram.xarray.xcol0.xcell3.q) v(xsram.xarray.xcol1.xcell3.q) v(xsram.xarray.xcol2.xcell3.q)
++ v(xsram.xarray.xcol3.xcell3.q) v(xsram.xarray.xcol4.xcell3.q) v(xsram.xarray.xcol5.xcell3.q)
++ v(xsram.xarray.xcol6.xcell3.q) v(xsram.xarray.xcol7.xcell3.q) v(xsram.xarray.xcol8.xcell3.q)
++ v(xsram.xarray.xcol9.xcell3.q) v(xsram.xarray.xcol10.xcell3.q) v(xsram.xarray.xcol11.xcell3.q)
++ v(xsram.xarray.xcol12.xcell3.q) v(xsram.xarray.xcol13.xcell3.q) v(xsram.xarray.xcol14.xcell3.q)
++ v(xsram.xarray.xcol15.xcell3.q) v(xsram.xarray.xcol0.xcell5.q) v(xsram.xarray.xcol1.xcell5.q)
++ v(xsram.xarray.xcol2.xcell5.q) v(xsram.xarray.xcol3.xcell5.q) v(xsram.xarray.xcol4.xcell5.q)
++ v(xsram.xarray.xcol5.xcell5.q) v(xsram.xarray.xcol6.xcell5.q) v(xsram.xarray.xcol7.xcell5.q)
++ v(xsram.xarray.xcol8.xcell5.q) v(xsram.xarray.xcol9.xcell5.q) v(xsram.xarray.xcol10.xcell5.q)
++ v(xsram.xarray.xcol11.xcell5.q) v(xsram.xarray.xcol12.xcell5.q) v(xsram.xarray.xcol13.xcell5.q)
++ v(xsram.xarray.xcol14.xcell5.q) v(xsram.xarray.xcol15.xcell5.q) v(xsram.xarray.xcol0.xcell10.q)
++ v(xsram.xarray.xcol1.xcell10.q) v(xsram.xarray.xcol2.xcell10.q) v(xsram.xarray.xcol3.xcell10.q)
++ v(xsram.xarray.xcol4.xcell10.q) v(xsram.xarray.xcol5.xcell10.q) v(xsram.xarray.xcol6.xcell10.q)
++ v(xsram.xarray.xcol7.xcell10.q) v(xsram.xarray.xcol8.xcell10.q) v(xsram.xarray.xcol9.xcell10.q)
++ v(xsram.xarray.xcol10.xcell10.q) v(xsram.xarray.xcol11.xcell10.q) v(xsram.xarray.xcol12.xcell10.q)
++ v(xsram.xarray.xcol13.xcell10.q) v(xsram.xarray.xcol14.xcell10.q) v(xsram.xarray.xcol15.xcell10.q)
++ v(xsram.xarray.xcol0.xcell12.q) v(xsram.xarray.xcol1.xcell12.q) v(xsram.xarray.xcol2.xcell12.q)
++ v(xsram.xarray.xcol3.xcell12.q) v(xsram.xarray.xcol4.xcell12.q) v(xsram.xarray.xcol5.xcell12.q)
++ v(xsram.xarray.xcol6.xcell12.q) v(xsram.xarray.xcol7.xcell12.q) v(xsram.xarray.xcol8.xcell12.q)
++ v(xsram.xarray.xcol9.xcell12.q) v(xsram.xarray.xcol10.xcell12.q) v(xsram.xarray.xcol11.xcell12.q)
++ v(xsram.xarray.xcol12.xcell12.q) v(xsram.xarray.xcol13.xcell12.q) v(xsram.xarray.xcol14.xcell12.q)
++ v(xsram.xarray.xcol15.xcell12.q) i(v.xsram.vmeter_vdd_cells) i(v.xsram.vmeter_vdd_decap)
++ i(v.xsram.vmeter_vdd_decoder) i(v.xsram.vmeter_vdd_delay) i(v.xsram.vmeter_vdd_drivers)
++ i(v.xsram.vmeter_vdd_header) i(v.xsram.vmeter_vdd_precharge) i(v.xsram.vmeter_vdd_sense)
++ i(v.xsram.vmeter_vdd_sequencer) i(v.xsram.vmeter_vddp_decoder) i(v.xsram.vmeter_vddp_delay)
++ i(v.xsram.vmeter_vddp_drivers) i(v.xsram.vmeter_vddp_precharge) i(v.xsram.vmeter_vddp_sense)
 * step limit of 0.25 ns, because at the wake-up every gate on VDDP snaps from half the rising rail
 * to its own at once, and in a write sixteen identical cells flip in the same step
 * a 1 ns limit stopped the march at the wake-up at ss
 * start from the discharged state, because the operating point with the supply at 0 V and the
 * host pins already up did not converge within minutes at ss and -40 C
-tran 0.25n 165.0n uic
-wrdata waves.data i(vsupply) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5)
-+ v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
-+ v(xsram.xarray.xcol0.xcell3.q) v(xsram.xarray.xcol1.xcell3.q)
-+ v(xsram.xarray.xcol2.xcell3.q) v(xsram.xarray.xcol3.xcell3.q)
-+ v(xsram.xarray.xcol4.xcell3.q) v(xsram.xarray.xcol5.xcell3.q)
-+ v(xsram.xarray.xcol6.xcell3.q) v(xsram.xarray.xcol7.xcell3.q)
-+ v(xsram.xarray.xcol8.xcell3.q) v(xsram.xarray.xcol9.xcell3.q)
-+ v(xsram.xarray.xcol10.xcell3.q) v(xsram.xarray.xcol11.xcell3.q)
-+ v(xsram.xarray.xcol12.xcell3.q) v(xsram.xarray.xcol13.xcell3.q)
-+ v(xsram.xarray.xcol14.xcell3.q) v(xsram.xarray.xcol15.xcell3.q)
-+ i(v.xsram.vmeter_vdd_cells) i(v.xsram.vmeter_vdd_decap)
-+ i(v.xsram.vmeter_vdd_decoder) i(v.xsram.vmeter_vdd_delay)
-+ i(v.xsram.vmeter_vdd_drivers) i(v.xsram.vmeter_vdd_header)
-+ i(v.xsram.vmeter_vdd_precharge) i(v.xsram.vmeter_vdd_sense)
-+ i(v.xsram.vmeter_vdd_sequencer) i(v.xsram.vmeter_vddp_decoder)
-+ i(v.xsram.vmeter_vddp_delay) i(v.xsram.vmeter_vddp_drivers)
-+ i(v.xsram.vmeter_vddp_precharge) i(v.xsram.vmeter_vddp_sense)
+tran 0.25n 215.0n uic
+wrdata waves.data i(vsupply) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
++ v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
++ v(xsram.xarray.xcol0.xcell3.q) v(xsram.xarray.xcol1.xcell3.q) v(xsram.xarray.xcol2.xcell3.q)
++ v(xsram.xarray.xcol3.xcell3.q) v(xsram.xarray.xcol4.xcell3.q) v(xsram.xarray.xcol5.xcell3.q)
++ v(xsram.xarray.xcol6.xcell3.q) v(xsram.xarray.xcol7.xcell3.q) v(xsram.xarray.xcol8.xcell3.q)
++ v(xsram.xarray.xcol9.xcell3.q) v(xsram.xarray.xcol10.xcell3.q) v(xsram.xarray.xcol11.xcell3.q)
++ v(xsram.xarray.xcol12.xcell3.q) v(xsram.xarray.xcol13.xcell3.q) v(xsram.xarray.xcol14.xcell3.q)
++ v(xsram.xarray.xcol15.xcell3.q) v(xsram.xarray.xcol0.xcell5.q) v(xsram.xarray.xcol1.xcell5.q)
++ v(xsram.xarray.xcol2.xcell5.q) v(xsram.xarray.xcol3.xcell5.q) v(xsram.xarray.xcol4.xcell5.q)
++ v(xsram.xarray.xcol5.xcell5.q) v(xsram.xarray.xcol6.xcell5.q) v(xsram.xarray.xcol7.xcell5.q)
++ v(xsram.xarray.xcol8.xcell5.q) v(xsram.xarray.xcol9.xcell5.q) v(xsram.xarray.xcol10.xcell5.q)
++ v(xsram.xarray.xcol11.xcell5.q) v(xsram.xarray.xcol12.xcell5.q) v(xsram.xarray.xcol13.xcell5.q)
++ v(xsram.xarray.xcol14.xcell5.q) v(xsram.xarray.xcol15.xcell5.q) v(xsram.xarray.xcol0.xcell10.q)
++ v(xsram.xarray.xcol1.xcell10.q) v(xsram.xarray.xcol2.xcell10.q) v(xsram.xarray.xcol3.xcell10.q)
++ v(xsram.xarray.xcol4.xcell10.q) v(xsram.xarray.xcol5.xcell10.q) v(xsram.xarray.xcol6.xcell10.q)
++ v(xsram.xarray.xcol7.xcell10.q) v(xsram.xarray.xcol8.xcell10.q) v(xsram.xarray.xcol9.xcell10.q)
++ v(xsram.xarray.xcol10.xcell10.q) v(xsram.xarray.xcol11.xcell10.q) v(xsram.xarray.xcol12.xcell10.q)
++ v(xsram.xarray.xcol13.xcell10.q) v(xsram.xarray.xcol14.xcell10.q) v(xsram.xarray.xcol15.xcell10.q)
++ v(xsram.xarray.xcol0.xcell12.q) v(xsram.xarray.xcol1.xcell12.q) v(xsram.xarray.xcol2.xcell12.q)
++ v(xsram.xarray.xcol3.xcell12.q) v(xsram.xarray.xcol4.xcell12.q) v(xsram.xarray.xcol5.xcell12.q)
++ v(xsram.xarray.xcol6.xcell12.q) v(xsram.xarray.xcol7.xcell12.q) v(xsram.xarray.xcol8.xcell12.q)
++ v(xsram.xarray.xcol9.xcell12.q) v(xsram.xarray.xcol10.xcell12.q) v(xsram.xarray.xcol11.xcell12.q)
++ v(xsram.xarray.xcol12.xcell12.q) v(xsram.xarray.xcol13.xcell12.q) v(xsram.xarray.xcol14.xcell12.q)
++ v(xsram.xarray.xcol15.xcell12.q) i(v.xsram.vmeter_vdd_cells) i(v.xsram.vmeter_vdd_decap)
++ i(v.xsram.vmeter_vdd_decoder) i(v.xsram.vmeter_vdd_delay) i(v.xsram.vmeter_vdd_drivers)
++ i(v.xsram.vmeter_vdd_header) i(v.xsram.vmeter_vdd_precharge) i(v.xsram.vmeter_vdd_sense)
++ i(v.xsram.vmeter_vdd_sequencer) i(v.xsram.vmeter_vddp_decoder) i(v.xsram.vmeter_vddp_delay)
++ i(v.xsram.vmeter_vddp_drivers) i(v.xsram.vmeter_vddp_precharge) i(v.xsram.vmeter_vddp_sense)
 * CPU time of this run for the README's CPU table, the kernel's count for this ngspice process;
 * ngspice's own analysis time is elapsed time, which also counts the time spent waiting for a core
 shell cp /proc/${PPID}/stat ngspice.stat

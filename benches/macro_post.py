@@ -16,6 +16,10 @@ from measure.waves import WaveError, read_waves  # noqa: E402
 NS = 1e-9
 
 
+def row_cells(row):
+    return [f"v(xsram.xarray.xcol{column}.xcell{row}.q)" for column in range(macro.WORD_BITS)]
+
+
 def figures(bench, schedule, waves, supply):
     period = schedule["period_ns"] * NS
     reads = [macro.Read(read["edge_ns"] * NS, read["word"], read["previous"], read["code"])
@@ -29,10 +33,13 @@ def figures(bench, schedule, waves, supply):
             raise WaveError("the wake-up schedule needs one read after one power-down")
         return macro.wakeup_figures(waves, reads[0], supply, period, down)
     if bench == "energy":
-        cells = [f"v(xsram.xarray.xcol{column}.xcell{schedule['row']}.q)" for column in range(macro.WORD_BITS)]
-        writes = [(write["edge_ns"] * NS, write["word"]) for write in schedule["writes"]]
-        window = [edge * NS for edge in schedule["window_ns"]]
-        figures = macro.energy_figures(waves, window, writes, cells, supply, period, schedule["blocks"])
+        patterns = {}
+        for name, pattern in schedule["patterns"].items():
+            writes = [(write["edge_ns"] * NS, write["word"], row_cells(write["row"]))
+                      for write in pattern["writes"]]
+            window = [edge * NS for edge in pattern["window_ns"]]
+            patterns[name] = macro.energy_figures(waves, window, writes, supply, period, schedule["blocks"])
+        figures = macro.write_patterns(patterns)
         read_window = [edge * NS for edge in schedule["read_window_ns"]]
         figures.update(macro.read_energy_figures(waves, read_window, reads, supply, period, schedule["blocks"]))
         return figures

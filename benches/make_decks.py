@@ -26,8 +26,16 @@ WAKE_WORD = 0xC3A5
 MODEL_CODES = (3, 7)
 MODEL_TAIL_NS = 0.5
 MODEL_RESET_NS = st.RAMP_NS + 0.5
+# one row written with all ones and all zeros in turn, the pattern that the write_energy row was
+# first judged on; the decoder and the predecode lines stay where they are
 ENERGY_ROW = 3
 ENERGY_WRITES = 4
+# a packet buffer's pattern: rows written in turn, each with the inverse of what it holds, so every
+# cell of the row flips, DIN toggles on every bit and two to four address bits change each write
+ENERGY_ROWS = (3, 12, 5, 10)
+# written just before them with its inverse, and outside them, so DIN toggles on every bit into the
+# first measured write and three address bits change (14 is 1110, 3 is 0011)
+ENERGY_WARM_ROW = 14
 # read in turn with the energy row, holding its inverse, so every DOUT bit toggles on every read
 ENERGY_READ_ROW = 4
 ENERGY_READS = 4
@@ -204,7 +212,9 @@ def wakeup():
     deck.power_down = power_down(deck.host)
     deck.host.idle(2)
     deck.read(WAKE_ROW, WAKE_WORD)
-    return deck, ["v(clk)", "v(xsram.vddp)", "v(xsram.sleep)", "v(vdd)", "i(vsupply)"] + douts()
+    # the header's meter in the metered macro gives the inrush
+    return deck, ["v(clk)", "v(xsram.vddp)", "v(xsram.sleep)", "v(vdd)", "i(vsupply)",
+                  "i(v.xsram.vmeter_vdd_header)"] + douts()
 
 
 def block_meters(rails=("VDDP", "VDD")):
@@ -227,19 +237,37 @@ def block_meters(rails=("VDDP", "VDD")):
 
 
 def energy():
-    deck = Deck(checkerboard)
-    power_up(deck.host)
-    deck.host.write(ENERGY_ROW, 0)
-    deck.host.write(ENERGY_ROW, MASK)
-    start = deck.host.edge(len(deck.host.cycles))
-    word, writes = 0, []
-    for _ in range(ENERGY_WRITES):
-        writes.append({"edge_ns": deck.host.write(ENERGY_ROW, word), "word": word})
-        word ^= MASK
-    end = deck.host.edge(len(deck.host.cycles))
+    """Two write patterns, each measured over four writes, then reads of two rows holding inverse words.
 
-    stored = writes[-1]["word"]
-    deck.host.write(ENERGY_READ_ROW, stored ^ MASK)
+    The packet pattern comes first, while the array still holds its power-up checkerboard. Inputs
+    move 0.3 ns after an edge, so each window holds the move into the write after its last one;
+    that write also toggles every DIN bit and changes address bits, so no window ends on a saving.
+    """
+    deck = Deck(checkerboard)
+    held = {row: checkerboard(row) for row in range(ROWS)}
+
+    def write(row, word):
+        held[row] = word
+        return {"edge_ns": deck.host.write(row, word), "word": word, "row": row}
+
+    def measured(rows, word_of):
+        # word_of gives the word of the index-th write, when it is written
+        start = deck.host.edge(len(deck.host.cycles))
+        writes = [write(row, word_of(index, row)) for index, row in enumerate(rows)]
+        return {"window_ns": [start, deck.host.edge(len(deck.host.cycles))], "writes": writes}
+
+    power_up(deck.host)
+    write(ENERGY_WARM_ROW, held[ENERGY_WARM_ROW] ^ MASK)
+    four_rows = measured(ENERGY_ROWS, lambda index, row: held[row] ^ MASK)
+
+    # the first warm-up of the one-row pattern toggles every DIN bit after the last packet write,
+    # and the second leaves the row and DIN at all ones, so the first measured write flips both
+    write(ENERGY_ROW, four_rows["writes"][-1]["word"] ^ MASK)
+    write(ENERGY_ROW, MASK)
+    one_row = measured([ENERGY_ROW] * ENERGY_WRITES, lambda index, row: MASK * (index % 2))
+
+    stored = held[ENERGY_ROW]
+    write(ENERGY_READ_ROW, stored ^ MASK)
     read_start = deck.host.edge(len(deck.host.cycles))
     for index in range(ENERGY_READS):
         if index % 2 == 0:
@@ -250,9 +278,10 @@ def energy():
     deck.host.idle(1)
 
     blocks = block_meters()
-    deck.extra = dict(window_ns=[start, end], writes=writes, row=ENERGY_ROW,
+    deck.extra = dict(patterns={"four_rows": four_rows, "one_row": one_row},
                       read_window_ns=[read_start, read_end], blocks=blocks)
-    cells = [f"v(xsram.xarray.xcol{column}.xcell{ENERGY_ROW}.q)" for column in range(COLUMNS)]
+    rows = sorted({ENERGY_ROW, *ENERGY_ROWS})
+    cells = [f"v(xsram.xarray.xcol{column}.xcell{row}.q)" for row in rows for column in range(COLUMNS)]
     meters = sorted({meter for block in blocks.values() for meter in block["in"]})
     return deck, ["i(vsupply)"] + cells + douts() + meters
 

@@ -85,6 +85,17 @@ Xpb1 pb1_n pb1 VDDP VDD VSS decoder_line
 Xpb2 pb2_n pb2 VDDP VDD VSS decoder_line
 Xpb3 pb3_n pb3 VDDP VDD VSS decoder_line
 
+* predecode wire: each line runs the height of the sixteen row drivers, about 66 um at the cell's
+* 4.13 um row pitch, at about 0.2 fF/um
+Cwire_pa0 pa0 VSS 13f
+Cwire_pa1 pa1 VSS 13f
+Cwire_pa2 pa2 VSS 13f
+Cwire_pa3 pa3 VSS 13f
+Cwire_pb0 pb0 VSS 13f
+Cwire_pb1 pb1 VSS 13f
+Cwire_pb2 pb2 VSS 13f
+Cwire_pb3 pb3 VSS 13f
+
 * enables through the predecode copy
 Xrwl_en RWL_EN RWL_EN_D VDDP VDD VSS decoder_enable
 Xwwl_en WWL_EN wwl_en_d VDDP VDD VSS decoder_enable

@@ -16,6 +16,14 @@ TRIM_CODES = 8
 BLOCK_SUM_TOLERANCE = 0.03
 # a settled power-down current moves by less than this share across its window
 LEAKAGE_DRIFT = 0.05
+# the plan's write energy at tt, pJ a write, by block; rest holds the cells, the decoupling and
+# every block without a budget of its own
+# the block budgets add up to 2.55 pJ, 0.05 over the total, as the plan gives them
+WRITE_BUDGET_PJ = {"precharge": 1.00, "decoder": 0.70, "drivers": 0.40, "sequencer": 0.35, "rest": 0.10}
+WRITE_BUDGET_TOTAL_PJ = 2.5
+REST_BLOCKS = ("cells", "decap", "header", "delay", "sense")
+# the current from VDD into the power header, the wake-up's inrush
+HEADER_METER = "i(v.xsram.vmeter_vdd_header)"
 
 
 @dataclass(frozen=True)
@@ -196,8 +204,13 @@ def trim_figures(waves, reads, supply, period):
     return figures
 
 
-def wakeup_figures(waves, read, supply, period, power_down):
-    """Sleep falling to the last DOUT bit of the first read, in ns; 99 where the read or the power-down failed."""
+def wakeup_figures(waves, read, supply, period, power_down, header=HEADER_METER):
+    """Sleep falling to the last DOUT bit of the first read, in ns; 99 where the read or the power-down failed.
+
+    With the header's meter among the waves, inrush_ma is the current into the header from sleep
+    falling to the edge that serves the first read, and inrush_after_ns when its peak came after
+    sleep fell. read_peak_ma is the supply pin's peak from that edge to the next.
+    """
     entry, wake = power_down
     vddp, highest = power_down_levels(waves, entry, wake, supply)
     sleep_fall = waves.first_crossing("v(xsram.sleep)", supply / 2, wake - 1e-9, read.edge, -1)
@@ -214,9 +227,15 @@ def wakeup_figures(waves, read, supply, period, power_down):
                 last = max(last, crossing)
         wakeup = (last - sleep_fall) * 1e9
     stop = waves.stop
-    return {"wakeup_ns": wakeup, "vddp_before_wake_v": vddp, "dout_pd_max_v": highest,
-            "vdd_min_v": waves.minimum("v(vdd)", wake - 1e-9, stop),
-            "supply_peak_ma": -waves.minimum("i(vsupply)", wake - 1e-9, stop) * 1e3}
+    figures = {"wakeup_ns": wakeup, "vddp_before_wake_v": vddp, "dout_pd_max_v": highest,
+               "vdd_min_v": waves.minimum("v(vdd)", wake - 1e-9, stop),
+               "supply_peak_ma": -waves.minimum("i(vsupply)", wake - 1e-9, stop) * 1e3}
+    if header is not None:
+        time, current = waves.window(header, sleep_fall, read.edge)
+        peak = int(current.argmax())
+        figures.update(inrush_ma=current[peak] * 1e3, inrush_after_ns=(time[peak] - sleep_fall) * 1e9)
+        figures["read_peak_ma"] = -waves.minimum("i(vsupply)", read.edge, min(read.edge + period, stop)) * 1e3
+    return figures
 
 
 def stored_word(waves, row_cells, time, supply):
@@ -253,19 +272,71 @@ def block_figures(charges, scale, total, unit):
     return figures
 
 
-def energy_figures(waves, window, writes, row_cells, supply, period, blocks=None):
-    """Supply energy a write over the window, in pJ; every write must land whole in the row.
+def energy_figures(waves, window, writes, supply, period, blocks=None):
+    """Supply energy a write over the window, in pJ; every write must land whole in its row.
 
-    With blocks, each block group's share is added, and the shares must add up to the total.
+    writes holds each write's edge, its word and the storage nodes of its row. With blocks, each
+    block group's share is added, and the shares must add up to the total.
     """
     start, stop = window
-    landed = sum(stored_word(waves, row_cells, edge + period - 0.5e-9, supply) == word for edge, word in writes)
+    if not writes:
+        raise WaveError("no write in the write-energy window")
+    landed = sum(stored_word(waves, cells, edge + period - 0.5e-9, supply) == word for edge, word, cells in writes)
     energy = -waves.integral("i(vsupply)", start, stop) * supply / len(writes) * 1e12
     figures = {"write_pj": energy if landed == len(writes) else 99.0, "writes_landed": landed}
     if blocks is not None:
         scale = supply / len(writes) * 1e12
         figures.update(block_figures(block_charges(waves, window, blocks), scale, energy, "pj"))
     return figures
+
+
+def write_patterns(patterns, budget=WRITE_BUDGET_PJ, rest=REST_BLOCKS):
+    """The larger write energy of the patterns as write_pj, and each pattern's figures under its name.
+
+    patterns maps a pattern's name to its energy_figures. A pattern that lost a write reads 99, and
+    so does write_pj then. Where the patterns carry blocks, each budgeted block is printed on every
+    pattern with its budget beside it, then the blocks of rest one by one and summed as rest.
+    """
+    if not patterns:
+        raise WaveError("no write pattern")
+    figures = {"write_pj": max(each["write_pj"] for each in patterns.values())}
+    for name, each in patterns.items():
+        figures[f"{name}_write_pj"] = each["write_pj"]
+    figures["total_budget_pj"] = WRITE_BUDGET_TOTAL_PJ
+    for name, each in patterns.items():
+        figures[f"{name}_writes_landed"] = each["writes_landed"]
+    with_blocks = sum("blocks_pj" in each for each in patterns.values())
+    if with_blocks == 0:
+        return figures
+    if with_blocks != len(patterns):
+        raise WaveError("some write patterns carry a block breakdown and some do not")
+    known = {block for block in budget if block != "rest"} | set(rest)
+    for name, each in patterns.items():
+        found = {key[:-len("_pj")] for key in each if key.endswith("_pj")} - {"write", "blocks"}
+        if found - known:
+            raise WaveError(f"pattern {name} has blocks with no budget: {' '.join(sorted(found - known))}")
+    for block in budget:
+        if block == "rest":
+            continue
+        for name, each in patterns.items():
+            figures[f"{name}_{block}_pj"] = block_figure(each, block)
+        figures[f"{block}_budget_pj"] = budget[block]
+    for block in rest:
+        for name, each in patterns.items():
+            figures[f"{name}_{block}_pj"] = block_figure(each, block)
+    for name, each in patterns.items():
+        figures[f"{name}_rest_pj"] = sum(block_figure(each, block) for block in rest)
+    figures["rest_budget_pj"] = budget["rest"]
+    for name, each in patterns.items():
+        figures[f"{name}_blocks_pj"] = each["blocks_pj"]
+    return figures
+
+
+def block_figure(figures, block):
+    try:
+        return figures[f"{block}_pj"]
+    except KeyError:
+        raise WaveError(f"no energy figure of block {block}") from None
 
 
 def read_energy_figures(waves, window, reads, supply, period, blocks=None):

@@ -39,8 +39,8 @@ def metered_waves(cells=1.0e-3, header=2.0e-3, drivers=0.5e-3, decoder=1.2e-3, s
 
 
 def energy(waves, cells, blocks=BLOCKS):
-    writes = [(20 * NS, 0xFFFF), (30 * NS, 0x0000)]
-    return macro.energy_figures(waves, [20 * NS, 40 * NS], writes, cells, SUPPLY, PERIOD, blocks)
+    writes = [(20 * NS, 0xFFFF, cells), (30 * NS, 0x0000, cells)]
+    return macro.energy_figures(waves, [20 * NS, 40 * NS], writes, SUPPLY, PERIOD, blocks)
 
 
 # energy breakdown

@@ -275,21 +275,81 @@ def test_no_word_is_retained_when_an_output_rose_in_power_down():
     assert macro.march_figures(waves, reads, SUPPLY, PERIOD, down)["retained_words"] == 0
 
 
+def pulse(time, level, start, stop):
+    return np.where((time >= start) & (time <= stop), level, 0.0)
+
+
+def wakeup_waves(vddp_before_wake=0.01, header=None, supply=None):
+    """The retention bench with 1 mA from the supply and into the header, plus pulses of (level, start, stop)."""
+    waves, reads, down = retention_bench(vddp_before_wake)
+    time = waves.time
+    waves.vectors["v(vdd)"] = np.full(time.shape, SUPPLY)
+    flat = np.full(time.shape, 1e-3)
+    waves.vectors["i(vsupply)"] = -flat - sum(pulse(time, *each) for each in supply or [])
+    waves.vectors[macro.HEADER_METER] = flat + sum(pulse(time, *each) for each in header or [])
+    return waves, reads, down
+
+
 def test_wakeup_fails_when_the_periphery_stayed_on():
-    waves, reads, down = retention_bench(vddp_before_wake=0.5)
-    waves.vectors["v(vdd)"] = np.full(waves.time.shape, SUPPLY)
-    waves.vectors["i(vsupply)"] = np.full(waves.time.shape, -1e-3)
+    waves, reads, down = wakeup_waves(vddp_before_wake=0.5)
     assert macro.wakeup_figures(waves, reads[0], SUPPLY, PERIOD, down)["wakeup_ns"] == 99.0
 
 
 def test_wakeup_is_sleep_falling_to_the_last_rising_bit():
-    waves, reads, down = retention_bench()
-    waves.vectors["v(vdd)"] = np.full(waves.time.shape, SUPPLY)
-    waves.vectors["i(vsupply)"] = np.full(waves.time.shape, -1e-3)
+    waves, reads, down = wakeup_waves()
     figures = macro.wakeup_figures(waves, reads[0], SUPPLY, PERIOD, down)
     # sleep falls at the wake edge, and bit 0 of the first read rises 1 ns after edge 10
     assert figures["wakeup_ns"] == pytest.approx((edge(10) + 1 * NS - edge(8)) / NS, abs=0.01)
     assert figures["supply_peak_ma"] == pytest.approx(1.0)
+    assert figures["inrush_ma"] == pytest.approx(1.0)
+    assert figures["read_peak_ma"] == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("early, late", [(2.5e-3, 1.5e-3), (1.5e-3, 2.5e-3)])
+def test_inrush_is_the_header_peak_between_sleep_falling_and_the_first_read(early, late):
+    # sleep falls at edge 8 and the first read is served at edge 10; a larger pulse in the read
+    # itself and one before the wake-up are not inrush
+    wake, first = edge(8), edge(10)
+    header = [(early, wake + 1 * NS, wake + 2 * NS), (late, wake + 11 * NS, wake + 12 * NS),
+              (9e-3, first + 1 * NS, first + 2 * NS), (9e-3, wake - 8 * NS, wake - 7 * NS)]
+    waves, reads, down = wakeup_waves(header=header)
+    figures = macro.wakeup_figures(waves, reads[0], SUPPLY, PERIOD, down)
+    assert figures["inrush_ma"] == pytest.approx(1.0 + max(early, late) * 1e3)
+    # sleep crosses half the rail EDGE/2 after the wake edge
+    after = (1.0 if early > late else 11.0) - EDGE / 2 / NS
+    assert figures["inrush_after_ns"] == pytest.approx(after, abs=1e-3)
+
+
+@pytest.mark.parametrize("wake_pulse, read_pulse", [(6e-3, 2e-3), (2e-3, 6e-3)])
+def test_read_peak_is_the_supply_peak_in_the_first_read_alone(wake_pulse, read_pulse):
+    # the second read's edge lies past the first read's cycle, so its pulse is left out
+    wake, first = edge(8), edge(10)
+    supply = [(wake_pulse, wake + 1 * NS, wake + 2 * NS), (read_pulse, first + 1 * NS, first + 2 * NS),
+              (9e-3, edge(11) + 1 * NS, edge(11) + 2 * NS)]
+    waves, reads, down = wakeup_waves(supply=supply)
+    figures = macro.wakeup_figures(waves, reads[0], SUPPLY, PERIOD, down)
+    assert figures["read_peak_ma"] == pytest.approx(1.0 + read_pulse * 1e3)
+    assert figures["supply_peak_ma"] == pytest.approx(10.0)
+
+
+def test_wakeup_without_the_header_meter_fails():
+    waves, reads, down = wakeup_waves()
+    del waves.vectors[macro.HEADER_METER]
+    with pytest.raises(WaveError):
+        macro.wakeup_figures(waves, reads[0], SUPPLY, PERIOD, down)
+
+
+def test_wakeup_with_a_garbled_header_meter_fails(tmp_path):
+    path = tmp_path / "waves.data"
+    path.write_text(f" time v(a) {macro.HEADER_METER}\n 0 0 1e-3\n 1e-9 1.2 x\n")
+    with pytest.raises(WaveError):
+        read_waves(path)
+
+
+def test_wakeup_whose_read_comes_before_the_wake_up_fails():
+    waves, reads, down = wakeup_waves()
+    with pytest.raises(WaveError):
+        macro.wakeup_figures(waves, macro.Read(edge(5), 0x0001), SUPPLY, PERIOD, down)
 
 
 # energy and leakage
@@ -298,8 +358,8 @@ def test_energy_is_charge_times_supply_a_write():
     time = np.linspace(0, 100 * NS, 1001)
     cells = {f"v(c{column})": step(time, 0.0, [(35 * NS, SUPPLY), (45 * NS, 0.0)]) for column in range(16)}
     waves = Waves(time, {"i(vsupply)": np.full(time.shape, -2e-3), **cells})
-    writes = [(30 * NS, 0xFFFF), (40 * NS, 0x0000)]
-    figures = macro.energy_figures(waves, [30 * NS, 50 * NS], writes, list(cells), SUPPLY, PERIOD)
+    writes = [(30 * NS, 0xFFFF, list(cells)), (40 * NS, 0x0000, list(cells))]
+    figures = macro.energy_figures(waves, [30 * NS, 50 * NS], writes, SUPPLY, PERIOD)
     # 2 mA for 20 ns at 1.2 V over two writes
     assert figures["write_pj"] == pytest.approx(24.0)
     assert figures["writes_landed"] == 2
@@ -310,8 +370,8 @@ def test_energy_of_a_write_that_did_not_land_fails():
     cells = {f"v(c{column})": step(time, 0.0, [(35 * NS, SUPPLY), (45 * NS, 0.0)]) for column in range(16)}
     cells["v(c7)"] = np.zeros(time.shape)
     waves = Waves(time, {"i(vsupply)": np.full(time.shape, -2e-3), **cells})
-    writes = [(30 * NS, 0xFFFF), (40 * NS, 0x0000)]
-    assert macro.energy_figures(waves, [30 * NS, 50 * NS], writes, list(cells), SUPPLY, PERIOD)["write_pj"] == 99.0
+    writes = [(30 * NS, 0xFFFF, list(cells)), (40 * NS, 0x0000, list(cells))]
+    assert macro.energy_figures(waves, [30 * NS, 50 * NS], writes, SUPPLY, PERIOD)["write_pj"] == 99.0
 
 
 def read_energy_bench(words, current):
@@ -357,3 +417,110 @@ def test_leakage_needs_the_periphery_off():
                       "v(xsram.sleep)": np.full(time.shape, SUPPLY)})
     with pytest.raises(WaveError):
         macro.leakage_figures(on, [50 * NS, 100 * NS], SUPPLY)
+
+
+# write patterns
+
+def two_row_waves(second_lands=True):
+    """Rows a and b, each flipping from 0 to all ones in its own write, at 2 mA throughout."""
+    time = np.linspace(0, 100 * NS, 1001)
+    rows = {}
+    for row, at in (("a", 35 * NS), ("b", 45 * NS)):
+        level = SUPPLY if row == "a" or second_lands else 0.0
+        rows[row] = {f"v({row}{column})": step(time, 0.0, [(at, level)]) for column in range(16)}
+    vectors = {"i(vsupply)": np.full(time.shape, -2e-3), **rows["a"], **rows["b"]}
+    return Waves(time, vectors), [list(rows["a"]), list(rows["b"])]
+
+
+def test_each_write_lands_in_its_own_row():
+    waves, (first, second) = two_row_waves()
+    writes = [(30 * NS, 0xFFFF, first), (40 * NS, 0xFFFF, second)]
+    figures = macro.energy_figures(waves, [30 * NS, 50 * NS], writes, SUPPLY, PERIOD)
+    assert figures["write_pj"] == pytest.approx(24.0)
+    assert figures["writes_landed"] == 2
+
+
+def test_a_write_that_missed_its_row_fails_though_another_row_took_the_word():
+    waves, (first, second) = two_row_waves(second_lands=False)
+    writes = [(30 * NS, 0xFFFF, first), (40 * NS, 0xFFFF, second)]
+    figures = macro.energy_figures(waves, [30 * NS, 50 * NS], writes, SUPPLY, PERIOD)
+    assert figures["write_pj"] == 99.0 and figures["writes_landed"] == 1
+
+
+def test_energy_without_writes_fails():
+    waves, _ = two_row_waves()
+    with pytest.raises(WaveError):
+        macro.energy_figures(waves, [30 * NS, 50 * NS], [], SUPPLY, PERIOD)
+
+
+def pattern(write_pj, landed=4, **blocks):
+    figures = {"write_pj": write_pj, "writes_landed": landed}
+    if blocks:
+        figures.update({f"{name}_pj": value for name, value in blocks.items()})
+        figures["blocks_pj"] = sum(blocks.values())
+    return figures
+
+
+@pytest.mark.parametrize("order", [("one_row", "four_rows"), ("four_rows", "one_row")])
+def test_write_energy_is_the_larger_pattern_in_either_order(order):
+    given = {"one_row": pattern(3.4), "four_rows": pattern(3.6)}
+    figures = macro.write_patterns({name: given[name] for name in order})
+    assert figures["write_pj"] == pytest.approx(3.6)
+    assert figures["one_row_write_pj"] == pytest.approx(3.4)
+    assert figures["four_rows_write_pj"] == pytest.approx(3.6)
+    assert figures["four_rows_writes_landed"] == 4
+
+
+@pytest.mark.parametrize("order", [("one_row", "four_rows"), ("four_rows", "one_row")])
+def test_a_pattern_that_lost_a_write_fails_the_write_energy(order):
+    given = {"one_row": pattern(3.4), "four_rows": pattern(99.0, landed=3)}
+    assert macro.write_patterns({name: given[name] for name in order})["write_pj"] == 99.0
+
+
+def test_write_patterns_without_blocks_print_totals_alone():
+    figures = macro.write_patterns({"one_row": pattern(3.4), "four_rows": pattern(3.6)})
+    assert figures["total_budget_pj"] == pytest.approx(2.5)
+    assert not any(name.endswith("_budget_pj") and name != "total_budget_pj" for name in figures)
+
+
+BUDGETED = dict(precharge=1.1, decoder=0.8, drivers=0.5, sequencer=0.4,
+                cells=0.05, decap=0.01, header=0.02, delay=0.03, sense=0.04)
+
+
+def test_blocks_of_each_pattern_stand_beside_their_budget():
+    figures = macro.write_patterns({"one_row": pattern(2.95, **BUDGETED),
+                                    "four_rows": pattern(3.10, **dict(BUDGETED, decoder=0.95))})
+    assert figures["four_rows_decoder_pj"] == pytest.approx(0.95)
+    assert figures["one_row_decoder_pj"] == pytest.approx(0.8)
+    assert figures["decoder_budget_pj"] == pytest.approx(0.70)
+    assert figures["precharge_budget_pj"] == pytest.approx(1.00)
+    assert figures["drivers_budget_pj"] == pytest.approx(0.40)
+    assert figures["sequencer_budget_pj"] == pytest.approx(0.35)
+    # cells, decoupling and the rest: 0.05 + 0.01 + 0.02 + 0.03 + 0.04
+    assert figures["one_row_rest_pj"] == pytest.approx(0.15)
+    assert figures["one_row_sense_pj"] == pytest.approx(0.04)
+    assert figures["rest_budget_pj"] == pytest.approx(0.10)
+    assert figures["four_rows_blocks_pj"] == pytest.approx(3.10)
+    assert figures["total_budget_pj"] == pytest.approx(2.5)
+    # each budget follows its block's figures
+    names = list(figures)
+    assert names.index("decoder_budget_pj") == names.index("four_rows_decoder_pj") + 1
+    assert names.index("four_rows_decoder_pj") == names.index("one_row_decoder_pj") + 1
+
+
+def test_a_pattern_missing_a_block_or_its_breakdown_fails():
+    partial = dict(BUDGETED)
+    del partial["sequencer"]
+    with pytest.raises(WaveError):
+        macro.write_patterns({"one_row": pattern(3.0, **BUDGETED), "four_rows": pattern(3.0, **partial)})
+    with pytest.raises(WaveError):
+        macro.write_patterns({"one_row": pattern(3.0, **BUDGETED), "four_rows": pattern(3.0)})
+    # a block outside every budget would leave the breakdown short
+    with pytest.raises(WaveError):
+        macro.write_patterns({"one_row": pattern(3.0, **BUDGETED, bias=0.1),
+                              "four_rows": pattern(3.0, **BUDGETED, bias=0.1)})
+
+
+def test_no_write_pattern_fails():
+    with pytest.raises(WaveError):
+        macro.write_patterns({})

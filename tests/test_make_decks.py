@@ -63,3 +63,74 @@ def test_missing_deck_fails(tmp_path):
     deck, saves = make_decks.trim()
     with pytest.raises(make_decks.DeckError):
         make_decks.check_deck("trim", deck, saves, tmp_path / "trim.sp")
+
+
+# energy patterns
+
+def energy_cycles():
+    """The energy deck's cycles, each with the word its row held before it, from the power-up checkerboard."""
+    deck, saves = make_decks.energy()
+    held = {row: make_decks.checkerboard(row) for row in range(make_decks.ROWS)}
+    cycles = []
+    for cycle in deck.host.cycles:
+        before = held[cycle["addr"]]
+        if cycle["en"] and cycle["we"]:
+            held[cycle["addr"]] = cycle["din"]
+        cycles.append(dict(cycle, held=before))
+    return deck, saves, cycles
+
+
+def index_at(edge_ns):
+    return round((edge_ns - make_decks.st.FIRST_EDGE_NS) / make_decks.st.PERIOD_NS)
+
+
+def bits(word):
+    return bin(word).count("1")
+
+
+def test_packet_writes_flip_their_rows_and_move_din_and_address_each_time():
+    deck, _, cycles = energy_cycles()
+    pattern = deck.extra["patterns"]["four_rows"]
+    assert [write["row"] for write in pattern["writes"]] == list(make_decks.ENERGY_ROWS)
+    first = index_at(pattern["writes"][0]["edge_ns"])
+    # the warm-up write before the window goes to a row outside the measured ones
+    assert cycles[first - 1]["addr"] not in make_decks.ENERGY_ROWS and cycles[first - 1]["we"]
+    for write in pattern["writes"]:
+        index = index_at(write["edge_ns"])
+        cycle, before = cycles[index], cycles[index - 1]
+        assert cycle["en"] and cycle["we"] and cycle["addr"] == write["row"] and cycle["din"] == write["word"]
+        assert write["word"] == cycle["held"] ^ make_decks.MASK
+        assert cycle["din"] ^ before["din"] == make_decks.MASK
+        assert 2 <= bits(cycle["addr"] ^ before["addr"]) <= 4
+    # inputs move 0.3 ns after an edge, so the window also holds the move into the next cycle
+    last = index_at(pattern["writes"][-1]["edge_ns"])
+    assert cycles[last + 1]["din"] ^ cycles[last]["din"] == make_decks.MASK
+    assert 2 <= bits(cycles[last + 1]["addr"] ^ cycles[last]["addr"]) <= 4
+    assert pattern["window_ns"] == [pattern["writes"][0]["edge_ns"], pattern["writes"][-1]["edge_ns"] + 10.0]
+
+
+def test_one_row_writes_flip_every_cell_and_toggle_din_into_and_out_of_the_window():
+    deck, _, cycles = energy_cycles()
+    pattern = deck.extra["patterns"]["one_row"]
+    indices = [index_at(write["edge_ns"]) for write in pattern["writes"]]
+    assert all(cycles[index]["addr"] == make_decks.ENERGY_ROW for index in indices)
+    for index in indices + [indices[-1] + 1]:
+        assert cycles[index]["din"] ^ cycles[index - 1]["din"] == make_decks.MASK
+    for index in indices:
+        assert cycles[index]["din"] == cycles[index]["held"] ^ make_decks.MASK
+
+
+def test_energy_reads_follow_both_patterns_and_save_every_written_row():
+    deck, saves, _ = energy_cycles()
+    windows = [pattern["window_ns"] for pattern in deck.extra["patterns"].values()]
+    read_start, _ = deck.extra["read_window_ns"]
+    assert all(stop <= read_start for _, stop in windows)
+    for pattern in deck.extra["patterns"].values():
+        for write in pattern["writes"]:
+            assert f"v(xsram.xarray.xcol15.xcell{write['row']}.q)" in saves
+
+
+def test_energy_pattern_without_a_row_saved_fails(tmp_path):
+    text = committed("energy").replace(" v(xsram.xarray.xcol15.xcell12.q)", "")
+    with pytest.raises(make_decks.DeckError, match="save"):
+        check("energy", text, tmp_path)
