@@ -225,3 +225,282 @@ within half a clock period, the falling edge of START, the trim switches, write 
 power-down and wake-up, and the damping of the decoupling (VDD between 0.987 and 1.083 V for a
 12 mA pulse, against 0.918 to 1.206 V without decoupling). It did not check the offset, the cell
 margins, the wake-up time or mismatch in the replica.
+
+Reviews of the write-energy work
+--------------------------------
+
+The work to bring write energy under the specification's 2.5 pJ was reviewed twice before any
+of it was built, each time by one pass that had the specification, the plan as built with its
+energy budget, the description of the work and the circuits it would change. Both are recorded in
+the project's architecture review, sections "Review of the write-energy work" and "Second review
+of the write-energy work", whose numbers 17 to 27 are rows 20 to 30 here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 22 14
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status in run C16
+   * - 20
+     - A latch clock gated to write cycles, a shorter DIN delay or a smaller CLK_COL stage saves
+       nothing on a bench that writes in every cycle, and each moves the write's hold margin
+       (latch shut 0.47 ns after the edge at ss, DIN at the latch at 0.61 ns).
+     - serious
+     - None of these is a write-energy lever, and none was built: the latch clock and the DIN
+       path are as they were.
+     - write at every corner moves DIN 0.3 ns after the edge; whole-macro benches.
+     - STATUS_20
+   * - 21
+     - The budget's lines sat below their loads (WE_COL about 148 fF, PRE_N_COL 98 fF, CLK_COL
+       62 fF, WWL 56 fF), so resizing drivers could not go below about 2.65 pJ.
+     - serious
+     - The budget was rebuilt net by net and a structural change was chosen and reviewed
+       (rows 38 to 45) before it was built.
+     - energy at tt, both patterns, with each block beside its budget.
+     - STATUS_21
+   * - 22
+     - Writing row 3 every time moves no predecode node, so a packet written to changing rows
+       costs 0.10 to 0.22 pJ more than the bench showed.
+     - serious
+     - The energy bench has a second pattern that changes the row on every write, the row holds
+       the larger, and the predecode lines carry a 13 fF wire estimate each.
+     - energy at tt.
+     - STATUS_22
+   * - 23
+     - The wake-up bench's supply peak (5.95 mA at ff) ran to the end of the run and included
+       the first read, while the inrush grows with the clock rate, because the trickle phase lasts
+       one period.
+     - moderate
+     - The wake-up bench prints the header's own current from sleep falling to the edge that
+       serves the first access, at the rated 100 MHz, the datasheet's upper clock limit, and the
+       read's pin current as a figure of its own.
+     - wakeup at every corner, figures inrush_ma and read_peak_ma.
+     - STATUS_23
+   * - 24
+     - The kit's clock gates are dont_use in every Liberty and in the stock flow, the functional
+       view drops them, and a positive-edge gate never clocks a falling-edge flip-flop whose
+       enable rises after the rising edge.
+     - moderate
+     - Every clock gate is a kit latch and an AND gate, which the tools model.
+     - logic bench and reset test on the new sequencer; flow.
+     - STATUS_24
+   * - 25
+     - The sequencer's 0.30 pJ budget was below the cost of its own flip-flops' clock pins
+       (fourteen sg13g2_dfrbpq_1 clocked every cycle, about 0.48 pJ).
+     - serious
+     - The pulses come from clock-gate latches, the address from latches that open only when
+       EN is high, and the toggle pairs are gone; the budget is about 0.45 pJ (row 41).
+     - energy at tt, the sequencer's meter on both patterns; logic; flow.
+     - STATUS_25
+   * - 26
+     - The decoder and controls budget of 0.50 pJ was out of reach: CLK_COL, PRE_N_COL and
+       WE_COL keep at least 177 fF.
+     - serious
+     - The column controls' stages are sized to their loads and WE_COL carries one shared
+       footer a column.
+     - energy at tt, the decoder's meter on both patterns.
+     - STATUS_26
+   * - 27
+     - The precharge's 1.07 pJ is the bitline's full swing (54.8 fC a bitline from 0 V to 1.2 V,
+       39.3 fC of it the cells and their metal), so a 0.75 pJ budget lay below the cells' own
+       charge; BL and BLB are coupled by 0.16 fF, so moving them apart gains nothing.
+     - serious
+     - The precharge budget follows the charge that stays on the bitline; the analysis of the
+       write-energy row gives the floor.
+     - energy at tt, the precharge's meter.
+     - STATUS_27
+   * - 28
+     - With the even and odd columns' periphery at opposite ends, every column control still runs
+       about 206 um, so a pitch-matched periphery shortens only the word lines.
+     - serious
+     - The pitch-matched periphery is not counted as an energy lever; a leaf redrawn for this
+       work is at most 6.84 um wide and the control wires keep their 40 fF estimate.
+     - the column's sign-off; energy.
+     - STATUS_28
+   * - 29
+     - A clock-gate enable taken from EN, WE and PD hangs the wake-up: a host may hold EN and
+       WE high through it, and gated power-state flip-flops would never clear.
+     - serious
+     - The power-state flip-flops take no enable from EN or WE; the logic bench wakes the
+       macro with EN and WE held high.
+     - logic bench and reset test.
+     - STATUS_29
+   * - 30
+     - With two rows in turn, every DIN bit toggling means no cell flips, so that pattern was not
+       the worst.
+     - moderate
+     - The second pattern writes rows 3, 12, 5 and 10 in turn, each storing the inverse of what its
+       row holds, so DIN toggles, the cells flip and two to four address bits change.
+     - energy at tt.
+     - STATUS_30
+
+Review of the macro as landed
+-----------------------------
+
+The macro at commit 709c60b was reviewed as a whole: a clean CI run, an independent March C-
+(idle cycles, DIN moving during reads, four data backgrounds) on the drawn leaves with the
+sequencer in d_cosim at ss and sf, a power-down abuse sequence at tt and ff, short runs that
+counted each bitline's charge, and a 16 by 16 register file of kit latches as the alternative a
+user could pick. March C- and the power-down abuse read no bit wrong. The findings are these.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 22 14
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status in run C16
+   * - 31
+     - CI took 301.2 CPU-minutes in the review's run against runs of 358 to 432 on the same
+       figures, and eight full CI runs had been made to record figures that had not changed.
+     - moderate
+     - One CI run at the end of a change records its figures; no run is repeated to re-record.
+     - the README's CPU table from run C16.
+     - STATUS_31
+   * - 32
+     - Write energy 3.47 pJ against 2.5 pJ, with the precharge at 1.07, the decoder and
+       controls at 0.94, the drivers with latches and DIN delay at 0.75 and the sequencer at
+       0.59 pJ.
+     - serious
+     - The structure of rows 38 to 45.
+     - energy at tt, both patterns.
+     - STATUS_32
+   * - 33
+     - CLK_COL toggles in every cycle into sixteen latches through an 8 um / 4 um inverter,
+       WE_COL carries sixteen columns of 4 um of stacked gate, PRE_N passes a four-stage copy of
+       the predecode path, the replica word line carries two 4.8 um loads, and each DIN bit
+       passes six inverters.
+     - moderate
+     - WE_COL carries one shared footer a column. CLK_COL, the DIN delay and the PRE_N copy stay,
+       because the write's hold margin and the precharge order rest on them (rows 20, 39, 40).
+     - energy; write; trim.
+     - STATUS_33
+   * - 34
+     - The array is 206 um wide where sixteen cells need 55 um (write driver 9.69 um, sense
+       amplifier 9.80 um), so the column array alone (18,750 um2) is larger than a register file of
+       kit latches (11,609 um2 of cells).
+     - moderate
+     - A leaf redrawn from now on is at most two cell pitches (6.84 um) wide. The README gives
+       the macro's area beside the register file's.
+     - the column's sign-off; the README's area table.
+     - STATUS_34
+   * - 35
+     - Read energy is 5.57 pJ, 2.7 times the register file's, and the sense amplifiers and outputs
+       take 2.17 pJ of it: each amplifier's inner nodes carry six 1 um by 0.8 um loads.
+     - moderate
+     - Not changed: the inner loads hold the offset row (design notes, "Sense amplifier
+       offset"). Read energy is printed beside write energy and did not grow.
+     - energy at tt, read_pj with its breakdown.
+     - STATUS_35
+   * - 36
+     - The wake-up bench printed a supply peak of 5.95 mA at ff and 3.67 mA at tt against the
+       header's 3 mA inrush budget, and no pending row said so.
+     - moderate
+     - As row 23; an inrush above the budget stands on the pending list with its figure.
+     - wakeup at every corner.
+     - STATUS_36
+   * - 37
+     - Nothing stated that the macro has no feedback amplifier and no self-biased block, which is
+       why no stability or start-up row exists; and the read-failure probability used the offset
+       sigma alone.
+     - minor
+     - The README and datasheet state it (the replica stacks are gated by START and biased from
+       VDD). The failure probability adds the amplifier's input-referred noise, an estimate from
+       .noise at its sampling-phase bias integrated over a 0.25 ns window (0.16 to 0.29 mV).
+     - the model bench prints noise_uv at every corner; the model's tests.
+     - STATUS_37
+
+Review of the write-energy structure
+------------------------------------
+
+The structure chosen for the write-energy work (clock-gated sequencer pulses and address latches,
+a per-column data gate on WE, two DIN inverters with an earlier-closing latch, resized column
+controls) was reviewed before it was built by one pass that had only the specification and the
+changed plan, with the kit's Liberty and small decks of its own. Its findings changed the
+structure before it was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 22 14
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status in run C16
+   * - 38
+     - The plan's own block budgets add to 2.55 pJ, and a recount from Liberty and device charges
+       gives about 3.2 pJ: the precharge stays near 1.05 pJ, the data gate saves 0.07 pJ net,
+       the sequencer needs about 0.45 pJ and the decoder about 0.9 pJ.
+     - serious
+     - The write-energy row stays on the pending list with its best figure and this analysis.
+       The levers that remain large are a limited bitline swing in the write (about 0.3 pJ at
+       70% swing) and the sense inputs off the bitline (about 0.07 pJ net).
+     - energy at tt, both patterns, each block beside its budget.
+     - STATUS_38
+   * - 39
+     - A latch opened from CLK_COL alone reopens at the falling edge while the word line is still
+       high, and the next word's pull-down drops the bitline by about 0.4 V in a 0.1 ns overlap.
+     - serious
+     - The latch keeps its WE term and stays shut until WE_COL has fallen.
+     - write; the march at every corner.
+     - STATUS_39
+   * - 40
+     - Two DIN inverters leave about 0.07 ns of hold margin at ss and 0.12 ns at sf, and less
+       than none if the latch keeps its WE term.
+     - serious
+     - The six-inverter DIN delay stays.
+     - whole-macro benches move DIN 0.3 ns after the edge at every corner.
+     - STATUS_40
+   * - 41
+     - The sequencer's 0.35 pJ budget is out of reach: address latches, pulse latches, the
+       power-state gates and the clock wire come to 0.41 to 0.47 pJ.
+     - moderate
+     - Budgeted at about 0.45 pJ; the address latches open only when EN is high.
+     - energy, the sequencer's meter.
+     - STATUS_41
+   * - 42
+     - A per-column data gate (a local inverter and two NOR2) switches 11.4 fJ a column in a write,
+       more than the WE_COL gate load it removes.
+     - moderate
+     - One shared WE footer a column in place of two stacked WE devices, with the data devices
+       driven by the latch; it halves WE_COL's gate load with no switching logic.
+     - energy; write; the column's LVS.
+     - STATUS_42
+   * - 43
+     - With a data gate between WE_COL and the pull-downs, the precharge could turn on at the end
+       of a write while a pull-down is still on.
+     - moderate
+     - No data gate was built, so the pull-downs follow WE_COL directly and the precharge returns
+       two gates after them, as before.
+     - write; energy.
+     - STATUS_43
+   * - 44
+     - A pulse latch without reset gives an unknown PRE_N while the clock is high after reset, and
+       during reset with EN and WE held high the pulses would fire into row 0.
+     - minor
+     - Every latch has a reset, and accept holds no pulse during reset.
+     - reset test; logic bench.
+     - STATUS_44
+   * - 45
+     - A falling-edge clock gate built like the rising-edge one updates each power-state follower
+       a cycle late, so RDY would rise 10 ns later.
+     - minor
+     - A falling-edge gate uses a latch transparent while CLK is high, or the followers stay
+       ungated.
+     - logic bench, wake-up cycles; wakeup.
+     - STATUS_45
+
+The review checked and found sound the rising-edge pulse gating (glitch-free, the latch holding
+through the high phase), the address against the enable at the falling edge (the enable leads
+by about 0.17 ns at ss and 0.08 ns at ff after the enable copy's extra load), the address settling
+about 1 ns into the low phase, power-down entry and wake-up with EN and WE held high, and the
+precharge turning off before the pull-downs at the start of a write.

@@ -18,9 +18,9 @@ BLOCK_SUM_TOLERANCE = 0.03
 LEAKAGE_DRIFT = 0.05
 # the plan's write energy at tt, pJ a write, by block; rest holds the cells, the decoupling and
 # every block without a budget of its own
-# the block budgets add up to 2.55 pJ, 0.05 over the total, as the plan gives them
-WRITE_BUDGET_PJ = {"precharge": 1.00, "decoder": 0.70, "drivers": 0.40, "sequencer": 0.35, "rest": 0.10}
-WRITE_BUDGET_TOTAL_PJ = 2.5
+# the block budgets add up to 2.37 pJ, under the specification's 2.5 pJ
+WRITE_BUDGET_PJ = {"precharge": 0.82, "decoder": 0.70, "drivers": 0.40, "sequencer": 0.35, "rest": 0.10}
+WRITE_BUDGET_TOTAL_PJ = 2.37
 REST_BLOCKS = ("cells", "decap", "header", "delay", "sense")
 # the current from VDD into the power header, the wake-up's inrush
 HEADER_METER = "i(v.xsram.vmeter_vdd_header)"

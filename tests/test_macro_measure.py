@@ -479,7 +479,7 @@ def test_a_pattern_that_lost_a_write_fails_the_write_energy(order):
 
 def test_write_patterns_without_blocks_print_totals_alone():
     figures = macro.write_patterns({"one_row": pattern(3.4), "four_rows": pattern(3.6)})
-    assert figures["total_budget_pj"] == pytest.approx(2.5)
+    assert figures["total_budget_pj"] == pytest.approx(2.37)
     assert not any(name.endswith("_budget_pj") and name != "total_budget_pj" for name in figures)
 
 
@@ -493,15 +493,16 @@ def test_blocks_of_each_pattern_stand_beside_their_budget():
     assert figures["four_rows_decoder_pj"] == pytest.approx(0.95)
     assert figures["one_row_decoder_pj"] == pytest.approx(0.8)
     assert figures["decoder_budget_pj"] == pytest.approx(0.70)
-    assert figures["precharge_budget_pj"] == pytest.approx(1.00)
+    assert figures["precharge_budget_pj"] == pytest.approx(0.82)
     assert figures["drivers_budget_pj"] == pytest.approx(0.40)
     assert figures["sequencer_budget_pj"] == pytest.approx(0.35)
     # cells, decoupling and the rest: 0.05 + 0.01 + 0.02 + 0.03 + 0.04
     assert figures["one_row_rest_pj"] == pytest.approx(0.15)
     assert figures["one_row_sense_pj"] == pytest.approx(0.04)
     assert figures["rest_budget_pj"] == pytest.approx(0.10)
+    assert sum(figures[f"{block}_budget_pj"] for block in macro.WRITE_BUDGET_PJ) == pytest.approx(2.37)
     assert figures["four_rows_blocks_pj"] == pytest.approx(3.10)
-    assert figures["total_budget_pj"] == pytest.approx(2.5)
+    assert figures["total_budget_pj"] == pytest.approx(2.37)
     # each budget follows its block's figures
     names = list(figures)
     assert names.index("decoder_budget_pj") == names.index("four_rows_decoder_pj") + 1
