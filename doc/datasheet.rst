@@ -23,6 +23,10 @@ output latch. The sense-enable delay line starts when the decoder's enable reach
 gates, and discharges a small ramp through three copies of the cell's read stack, so its delay
 follows the cell's read current. TRIM[2:0] adds binary-weighted MOS load to the ramp.
 
+The macro contains no feedback amplifier and no self-biased block. The sense amplifier is a
+clocked latch, and the replica stacks of the delay line are switched by START with their gates on
+VDD, so no block holds a bias point of its own and none needs a stability or start-up check.
+
 The array, the sequencer, the clamps, the output isolation and the header gate drivers sit on VDD.
 Every other block sits on VDDP, which a two-step PMOS header (a trickle device, then the main
 device) feeds from VDD. A 10 pF MIM capacitor behind a 10 ohm poly resistor decouples VDD inside
