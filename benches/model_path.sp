@@ -16,7 +16,7 @@ Xload_rdy rdy_next rdy vhost 0 sg13g2_inv_1
 
 * periphery as the macro has it
 Xseq clk rst_n en we addr0 addr1 addr2 addr3 pd a0 a1 a2 a3 rwl_en wwl_en we_ctl pre_n
-+ sense_start bias_en clamp sleep sleep_main rdy vdd 0 sequencer
++ sense_start clamp sleep sleep_main rdy vdd 0 sequencer
 Xdecoder a0 a1 a2 a3 rwl_en wwl_en we_ctl pre_n clk clamp
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15

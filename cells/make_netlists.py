@@ -72,7 +72,7 @@ TOP_PORTS = (["CLK", "RST_N", "EN", "WE"] + bus("ADDR", 4) + bus("DIN", COLUMNS)
 
 def periphery(wwl, rwl):
     return [wrap(["Xseq CLK RST_N EN WE"] + bus("ADDR", 4)
-                 + ["PD a0 a1 a2 a3 rwl_en wwl_en we_ctl pre_n sense_start bias_en",
+                 + ["PD a0 a1 a2 a3 rwl_en wwl_en we_ctl pre_n sense_start",
                     "clamp sleep sleep_main RDY VDD VSS sequencer"]),
             wrap(["Xdecoder a0 a1 a2 a3 rwl_en wwl_en we_ctl pre_n CLK clamp"]
                  + rwl + wwl + ["we_col pre_n_col clk_col rwl_en_d VDDP VDD VSS row_decoder"]),

@@ -6,7 +6,6 @@ export DESIGN_NAME = sequencer
 export PLATFORM = ihp-sg13g2
 
 export VERILOG_FILES = $(PROJECT_ROOT)/rtl/sequencer.sv
-export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(FLOW_SOURCES)constraint.sdc
 export ABC_CLOCK_PERIOD_IN_PS = 10000
 

@@ -12,7 +12,7 @@ set_timing_derate -late 1.05
 set_max_fanout 8 [current_design]
 
 set soc_inputs [get_ports {RST_N EN WE_IN A_IN[*] PD}]
-set controls [get_ports {A[*] RWL_EN WWL_EN WE PRE_N SENSE_START BIAS_EN CLAMP SLEEP SLEEP_MAIN}]
+set controls [get_ports {A[*] RWL_EN WWL_EN WE PRE_N SENSE_START CLAMP SLEEP SLEEP_MAIN}]
 
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X $soc_inputs
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports CLK]
@@ -22,6 +22,10 @@ set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports CLK]
 set_load 0.02 $controls
 set_load 0.1 [get_ports {SLEEP CLAMP}]
 set_load 0.01 [get_ports RDY]
+
+# clock gates: each enable latch and the address gate's EN must settle before
+# the clock edge that opens the gate and hold until the edge that closes it
+set_clock_gating_check -setup 0.1 -hold 0.1
 
 source /opt/signoff/sdc.tcl
 set outside [at_mean_arrival clk]
@@ -33,11 +37,12 @@ set outside [at_mean_arrival clk]
 set_input_delay {*}$outside -max 2.0 $soc_inputs
 set_input_delay {*}$outside -min 0.1 $soc_inputs
 
-# the periphery acts on each control in the phase that launches it (address and
-# pulse starts at the rising edge, pulse ends and the sleep controls at the
-# falling edge), so every control must settle within 1.5 ns of either edge. That
-# keeps the read access inside the specification's 4.0 ns with the rest of the
-# read path at its budgeted 1.55 ns
+# the periphery acts on each control in the phase that launches it, so every
+# control must settle within 1.5 ns of either edge. The pulses come from clock
+# gates and start at the rising edge, the address latches open and launch the
+# next address at the falling edge, and the sleep controls move at either edge.
+# That keeps the read access inside the specification's 4.0 ns with the rest of
+# the read path at its budgeted 1.55 ns
 set_output_delay {*}$outside -max 3.5 $controls
 set_output_delay {*}$outside -max 3.5 -clock_fall -add_delay $controls
 set_output_delay {*}$outside -min 0.0 $controls

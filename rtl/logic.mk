@@ -17,10 +17,12 @@ SEQUENCER_KIT_CHECK = test -f "$(SEQUENCER_LIBERTY)" -a -f "$(SEQUENCER_CELLS)" 
 	{ echo "sequencer: kit not found, PDK_ROOT is '$(PDK_ROOT)'" >&2; exit 1; }
 
 # dfflibmap maps the reset-to-one flops onto dfrbpq with inverters, because
-# the kit's only flop with a set input is a scan flop marked dont_use
+# the kit's only flop with a set input is a scan flop marked dont_use. The RTL
+# is read by Yosys's own frontend, because read_slang turns a latch with reset
+# into a plain latch behind reset logic, which dfflibmap cannot put on dllrq
 SEQUENCER_SYNTH = \
 	read_liberty -lib $(SEQUENCER_LIBERTY); \
-	read_slang $(SEQUENCER_RTL); \
+	read_verilog -sv $(SEQUENCER_RTL); \
 	hierarchy -check -top sequencer; \
 	synth -flatten -top sequencer; \
 	dfflibmap -liberty $(SEQUENCER_LIBERTY); \
@@ -30,6 +32,7 @@ SEQUENCER_SYNTH = \
 	hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; \
 	opt_clean; \
 	check -assert; \
+	select -assert-none t:sg13g2_dlhq_1 t:sg13g2_dlhrq_1 t:sg13g2_dlhr_1 t:sg13g2_dllr_1 t:$$_*; \
 	stat -liberty $(SEQUENCER_LIBERTY); \
 	write_json $(SEQUENCER_BUILD)/sequencer_gates.json; \
 	write_verilog -noattr $(SEQUENCER_BUILD)/sequencer_gates.v

@@ -13,7 +13,6 @@ module sequencer (
   output logic       WE,
   output logic       PRE_N,
   output logic       SENSE_START,
-  output logic       BIAS_EN,
   output logic       CLAMP,
   output logic       SLEEP,
   output logic       SLEEP_MAIN,
@@ -26,18 +25,31 @@ module sequencer (
   logic clamp_seen;
   logic down_seen;
 
-  // access pulses, toggled at the rising edge and followed at the falling edge
-  logic read_toggle, read_seen;
-  logic write_toggle, write_seen;
-  logic access_toggle, access_seen;
+  logic power_enable;
+  logic power_enable_held;
+  logic power_clock;
 
+  // access gates
   logic accept;
-  logic read_pulse;
-  logic write_pulse;
+  logic accept_held;
+  logic read_held;
+  logic write_held;
+  logic address_gate_n;
 
-  assign accept = EN && !PD && !clamp;
+  // the power state can only move while PD is high or the macro is not
+  // ready, so its clock is gated on exactly that and never on EN or WE_IN
+  assign power_enable = PD || clamp || down;
 
-  always_ff @(posedge CLK or negedge RST_N) begin
+  always_latch begin
+    if (!RST_N)
+      power_enable_held <= 1'b0;
+    else if (!CLK)
+      power_enable_held <= power_enable;
+  end
+
+  assign power_clock = CLK && power_enable_held;
+
+  always_ff @(posedge power_clock or negedge RST_N) begin
     if (!RST_N) begin
       clamp <= 1'b1;
       down  <= 1'b1;
@@ -56,46 +68,51 @@ module sequencer (
     end
   end
 
-  always_ff @(posedge CLK or negedge RST_N) begin
+  // the followers take the falling edge of the same gated clock, because
+  // clamp and down change only at a rising edge that the gate let through
+  always_ff @(negedge power_clock or negedge RST_N) begin
     if (!RST_N) begin
-      A             <= 4'd0;
-      read_toggle   <= 1'b0;
-      write_toggle  <= 1'b0;
-      access_toggle <= 1'b0;
-    end else if (accept) begin
-      A             <= A_IN;
-      read_toggle   <= read_toggle ^ !WE_IN;
-      write_toggle  <= write_toggle ^ WE_IN;
-      access_toggle <= !access_toggle;
-    end
-  end
-
-  always_ff @(negedge CLK or negedge RST_N) begin
-    if (!RST_N) begin
-      clamp_seen  <= 1'b1;
-      down_seen   <= 1'b1;
-      read_seen   <= 1'b0;
-      write_seen  <= 1'b0;
-      access_seen <= 1'b0;
+      clamp_seen <= 1'b1;
+      down_seen  <= 1'b1;
     end else begin
-      clamp_seen  <= clamp;
-      down_seen   <= down;
-      read_seen   <= read_toggle;
-      write_seen  <= write_toggle;
-      access_seen <= access_toggle;
+      clamp_seen <= clamp;
+      down_seen  <= down;
     end
   end
 
-  // each control is one xor of a rising-edge and a falling-edge flop, so it
-  // rises a gate after the address flops and never glitches between accesses
-  assign read_pulse  = read_toggle ^ read_seen;
-  assign write_pulse = write_toggle ^ write_seen;
+  // access pulses, each the clock anded with a latch that is open while CLK
+  // is low. Every pulse has a latch of its own so that it falls one gate after
+  // CLK, ahead of the address latches opening
+  assign accept = EN && !PD && !clamp;
 
-  assign RWL_EN      = read_pulse;
-  assign SENSE_START = read_pulse;
-  assign WWL_EN      = write_pulse;
-  assign WE          = write_pulse;
-  assign PRE_N       = access_toggle ^ access_seen;
+  always_latch begin
+    if (!RST_N) begin
+      accept_held <= 1'b0;
+      read_held   <= 1'b0;
+      write_held  <= 1'b0;
+    end else if (!CLK) begin
+      accept_held <= accept;
+      read_held   <= accept && !WE_IN;
+      write_held  <= accept && WE_IN;
+    end
+  end
+
+  assign PRE_N       = CLK && accept_held;
+  assign RWL_EN      = CLK && read_held;
+  assign SENSE_START = RWL_EN;
+  assign WWL_EN      = CLK && write_held;
+  assign WE          = WWL_EN;
+
+  // address, open in the low phase of every host cycle with EN high, so the
+  // decoder settles before the edge that starts the access
+  assign address_gate_n = CLK || !EN;
+
+  always_latch begin
+    if (!RST_N)
+      A <= 4'd0;
+    else if (!address_gate_n)
+      A <= A_IN;
+  end
 
   // the two inputs of each gate below change on opposite clock edges, so
   // sleep and sleep_main rise at the falling edge of the entry cycle
@@ -103,6 +120,5 @@ module sequencer (
   assign SLEEP_MAIN = clamp && clamp_seen;
   assign CLAMP      = clamp;
   assign RDY        = !clamp;
-  assign BIAS_EN    = !(write_pulse || SLEEP);
 
 endmodule

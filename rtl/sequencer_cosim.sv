@@ -4,18 +4,18 @@
 // bit, so the concatenations below list the pins in subcircuit order
 module sequencer_cosim (
   input  logic [8:0]  pins_in,
-  output logic [13:0] pins_out
+  output logic [12:0] pins_out
 );
 
   logic       CLK, RST_N, EN, WE_IN, PD;
   logic [3:0] A_IN, A;
-  logic       RWL_EN, WWL_EN, WE, PRE_N, SENSE_START, BIAS_EN;
+  logic       RWL_EN, WWL_EN, WE, PRE_N, SENSE_START;
   logic       CLAMP, SLEEP, SLEEP_MAIN, RDY;
 
   assign {CLK, RST_N, EN, WE_IN, A_IN[0], A_IN[1], A_IN[2], A_IN[3], PD} = pins_in;
 
   assign pins_out = {A[0], A[1], A[2], A[3], RWL_EN, WWL_EN, WE, PRE_N, SENSE_START,
-                     BIAS_EN, CLAMP, SLEEP, SLEEP_MAIN, RDY};
+                     CLAMP, SLEEP, SLEEP_MAIN, RDY};
 
   sequencer core (.*);
 

@@ -8,13 +8,16 @@ from pathlib import Path
 
 INPUTS = ["CLK", "RST_N", "EN", "WE_IN", "A_IN0", "A_IN1", "A_IN2", "A_IN3", "PD"]
 OUTPUTS = ["A0", "A1", "A2", "A3", "RWL_EN", "WWL_EN", "WE", "PRE_N", "SENSE_START",
-           "BIAS_EN", "CLAMP", "SLEEP", "SLEEP_MAIN", "RDY"]
+           "CLAMP", "SLEEP", "SLEEP_MAIN", "RDY"]
+ADDRESS = ["A0", "A1", "A2", "A3"]
+POWER = ["CLAMP", "SLEEP", "SLEEP_MAIN", "RDY"]
 
+GATE = "sg13g2_and2_1"
+LATCH = "sg13g2_dllrq_1"
 FLOP = "sg13g2_dfrbpq_1"
-GATE = "sg13g2_xor2_1"
 BUFFER = "sg13g2_buf_2"
 
-# input slew at the flop clock, the nearest table row to the benches' edges
+# input slew at the clock gates, the nearest table row to the benches' edges
 CLOCK_SLEW_NS = 0.0966
 
 
@@ -117,24 +120,34 @@ def main():
     gate_load = pin_capacitance(library, GATE, "A")
     buffer_load = pin_capacitance(library, BUFFER, "A")
 
-    flop_rise = arc(library, FLOP, "Q", "CLK", "cell_rise", CLOCK_SLEW_NS, gate_load)
-    flop_fall = arc(library, FLOP, "Q", "CLK", "cell_fall", CLOCK_SLEW_NS, gate_load)
-    flop_delay = max(flop_rise, flop_fall)
-    flop_kind = "cell_rise" if flop_delay is flop_rise else "cell_fall"
-    flop_slew = arc(library, FLOP, "Q", "CLK", "rise_transition", CLOCK_SLEW_NS, gate_load)[0]
-
-    gate_rise = arc(library, GATE, "X", "A", "cell_rise", flop_slew, buffer_load)
-    gate_fall = arc(library, GATE, "X", "A", "cell_fall", flop_slew, buffer_load)
+    # clock gate, the last stage of every pulse
+    gate_rise = arc(library, GATE, "X", "A", "cell_rise", CLOCK_SLEW_NS, buffer_load)
+    gate_fall = arc(library, GATE, "X", "A", "cell_fall", CLOCK_SLEW_NS, buffer_load)
     gate_delay = max(gate_rise, gate_fall)
     gate_kind = "cell_rise" if gate_delay is gate_rise else "cell_fall"
-    edge_rise = arc(library, GATE, "X", "A", "rise_transition", flop_slew, buffer_load)
-    edge_fall = arc(library, GATE, "X", "A", "fall_transition", flop_slew, buffer_load)
+    gate_slew = arc(library, GATE, "X", "A", "rise_transition", CLOCK_SLEW_NS, buffer_load)[0]
+    edge_rise = arc(library, GATE, "X", "A", "rise_transition", CLOCK_SLEW_NS, buffer_load)
+    edge_fall = arc(library, GATE, "X", "A", "fall_transition", CLOCK_SLEW_NS, buffer_load)
+
+    # address latches, opened by a gate on the clock
+    latch_rise = arc(library, LATCH, "Q", "GATE_N", "cell_rise", gate_slew, buffer_load)
+    latch_fall = arc(library, LATCH, "Q", "GATE_N", "cell_fall", gate_slew, buffer_load)
+    latch_delay = max(latch_rise, latch_fall)
+    latch_kind = "cell_rise" if latch_delay is latch_rise else "cell_fall"
+
+    # power state, flip-flops on the gated clock with a gate after them
+    flop_rise = arc(library, FLOP, "Q", "CLK", "cell_rise", gate_slew, gate_load)
+    flop_fall = arc(library, FLOP, "Q", "CLK", "cell_fall", gate_slew, gate_load)
+    flop_delay = max(flop_rise, flop_fall)
+    flop_kind = "cell_rise" if flop_delay is flop_rise else "cell_fall"
 
     kit_cells = Path(arguments.cells).resolve()
     vvp = Path(arguments.vvp).resolve()
     liberty = Path(arguments.liberty).name
     digital_in = ["%s_digital" % name.lower() for name in INPUTS]
     digital_out = ["%s_digital" % name.lower() for name in OUTPUTS]
+    late = {name: "%s_late" % name.lower() for name in ADDRESS + POWER}
+    dac_in = [late.get(name, "%s_digital" % name.lower()) for name in OUTPUTS]
     analog_out = ["%s_bridge" % name.lower() for name in OUTPUTS]
 
     lines = [
@@ -146,32 +159,45 @@ def main():
         "",
         "* input thresholds",
         "* in_low and in_high at input_threshold_pct_rise and _fall (%g %%)" % (threshold * 100),
-        "* rise_delay and fall_delay are the clock to q of the register stage,",
-        "* %s, taken for every input so their order at the clock is kept" % source(
-            FLOP, flop_kind, "CLK", "Q", flop_delay, gate_load),
+        "* 1 ps on every input, so their order at the clock is kept",
         ".model sequencer_adc adc_bridge in_low={%g*vdd} in_high={%g*vdd}" % (threshold, threshold),
-        "+ rise_delay=%.4gn fall_delay=%.4gn" % (flop_delay[0], flop_delay[0]),
+        "+ rise_delay=0.001n fall_delay=0.001n",
         "Ainputs [%s]" % " ".join(INPUTS),
         "+ [%s] sequencer_adc" % " ".join(digital_in),
         "",
         "* logic",
-        "* delay is the xor after the flops, %s" % source(
+        "* delay is the clock gate on every pulse, %s" % source(
             GATE, gate_kind, "A", "X", gate_delay, buffer_load),
-        "* input slew %.4g ns is the %s q rise_transition at that load" % (flop_slew, FLOP),
         ".model sequencer_rtl d_cosim simulation=\"ivlng\" sim_args=[\"%s\"]" % vvp,
         "+ delay=%.4gn" % gate_delay[0],
         "Alogic [%s]" % " ".join(digital_in),
         "+ [%s] sequencer_rtl" % " ".join(digital_out),
         "",
+        "* later outputs",
+        "* the address adds the latch, %s" % source(
+            LATCH, latch_kind, "GATE_N", "Q", latch_delay, buffer_load),
+        "* the power state adds the flip-flop and the gate after it,",
+        "* %s" % source(FLOP, flop_kind, "CLK", "Q", flop_delay, gate_load),
+        "* input slew %.4g ns is the %s rise_transition at its load" % (gate_slew, GATE),
+        ".model sequencer_address d_buffer rise_delay=%.4gn fall_delay=%.4gn input_load=0" % (
+            latch_delay[0], latch_delay[0]),
+        ".model sequencer_power d_buffer rise_delay=%.4gn fall_delay=%.4gn input_load=0" % (
+            flop_delay[0] + gate_delay[0], flop_delay[0] + gate_delay[0]),
+    ]
+    for name in ADDRESS + POWER:
+        model = "sequencer_address" if name in ADDRESS else "sequencer_power"
+        lines.append("Alate_%s %s_digital %s %s" % (name.lower(), name.lower(), late[name], model))
+    lines += [
+        "",
         "* output edges",
-        "* t_rise and t_fall are the xor's 20 to 80 % slews stretched to full swing",
+        "* t_rise and t_fall are the gate's 20 to 80 % slews stretched to full swing",
         "* rise %s" % source(GATE, "rise_transition", "A", "X", edge_rise, buffer_load),
         "* fall %s" % source(GATE, "fall_transition", "A", "X", edge_fall, buffer_load),
         "* input_load is the %s A pin" % BUFFER,
         ".model sequencer_dac dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd}",
         "+ t_rise=%.4gn t_fall=%.4gn input_load=%.4gp" % (
             edge_rise[0] / slew_span, edge_fall[0] / fall_span, buffer_load),
-        "Aoutputs [%s]" % " ".join(digital_out),
+        "Aoutputs [%s]" % " ".join(dac_in),
         "+ [%s] sequencer_dac" % " ".join(analog_out),
         "",
         "* output buffers on transistors",

@@ -10,7 +10,7 @@ from pathlib import Path
 
 PINS = ["CLK", "RST_N", "EN", "WE_IN", "A_IN0", "A_IN1", "A_IN2", "A_IN3", "PD",
         "A0", "A1", "A2", "A3", "RWL_EN", "WWL_EN", "WE", "PRE_N", "SENSE_START",
-        "BIAS_EN", "CLAMP", "SLEEP", "SLEEP_MAIN", "RDY"]
+        "CLAMP", "SLEEP", "SLEEP_MAIN", "RDY"]
 
 OUTPUT_BUFFER = "sg13g2_buf_2"
 TIES = {"0": ("sg13g2_tielo", "L_LO"), "1": ("sg13g2_tiehi", "L_HI")}
@@ -92,12 +92,15 @@ def main():
     loads = set()
     instances = []
     flops = 0
+    latches = 0
     for number, (cell_name, body) in enumerate(module["cells"].items(), start=1):
         kind = body["type"]
         if kind not in orders:
             fail("cell %s (%s) is not in the kit SPICE" % (cell_name, kind))
         if kind.startswith("sg13g2_df"):
             flops += 1
+        elif kind.startswith("sg13g2_dl") and not kind.startswith("sg13g2_dly"):
+            latches += 1
         directions = body.get("port_directions", {})
         nodes = []
         for pin in orders[kind]:
@@ -153,8 +156,8 @@ def main():
     Path(arguments.output).write_text("\n".join(lines))
 
     kinds = Counter(body["type"] for body in module["cells"].values())
-    print("%s: %d cells, %d flip-flops, %d output buffers" % (
-        arguments.output, sum(kinds.values()), flops, len(outputs)))
+    print("%s: %d cells, %d flip-flops, %d latches, %d output buffers" % (
+        arguments.output, sum(kinds.values()), flops, latches, len(outputs)))
     for kind, count in sorted(kinds.items()):
         print("  %-18s %d" % (kind, count))
 

@@ -10,7 +10,7 @@ module sequencer_tb;
   logic       PD = 1'b0;
 
   logic [3:0] A;
-  logic       RWL_EN, WWL_EN, WE, PRE_N, SENSE_START, BIAS_EN;
+  logic       RWL_EN, WWL_EN, WE, PRE_N, SENSE_START;
   logic       CLAMP, SLEEP, SLEEP_MAIN, RDY;
 
   int failures = 0;
@@ -21,17 +21,16 @@ module sequencer_tb;
 
   // named output groups
   typedef struct packed {
-    logic rwl_en, sense_start, wwl_en, we, pre_n, bias_en;
+    logic rwl_en, sense_start, wwl_en, we, pre_n;
   } access_t;
 
   typedef struct packed {
     logic clamp, sleep, sleep_main, rdy;
   } power_t;
 
-  localparam access_t IDLE       = '{0, 0, 0, 0, 0, 1};
-  localparam access_t IDLE_SLEEP = '{0, 0, 0, 0, 0, 0};
-  localparam access_t READ       = '{1, 1, 0, 0, 1, 1};
-  localparam access_t WRITE      = '{0, 0, 1, 1, 1, 0};
+  localparam access_t IDLE  = '{0, 0, 0, 0, 0};
+  localparam access_t READ  = '{1, 1, 0, 0, 1};
+  localparam access_t WRITE = '{0, 0, 1, 1, 1};
 
   localparam power_t READY   = '{0, 0, 0, 1};
   localparam power_t CLAMPED = '{1, 0, 0, 0};
@@ -56,10 +55,12 @@ module sequencer_tb;
     model_sleep_main = 1'b1;
   endtask
 
-  // an access is taken only while RDY is already high and PD is low
+  // an access is taken only while RDY is already high and PD is low, but the
+  // address follows every cycle with EN high, in any power state
   task automatic model_rise(logic en, logic we_in, logic pd, logic [3:0] address);
     model_read = 1'b0;
     model_write = 1'b0;
+    if (en) model_address = address;
     case (model_mode)
       MODE_READY:
         if (pd) begin
@@ -67,7 +68,6 @@ module sequencer_tb;
         end else if (en) begin
           model_read = !we_in;
           model_write = we_in;
-          model_address = address;
         end
       MODE_DOWN:
         if (!pd) model_mode = MODE_WAKING;
@@ -90,8 +90,7 @@ module sequencer_tb;
   endtask
 
   function automatic access_t model_access();
-    return '{model_read, model_read, model_write, model_write, model_read || model_write,
-             !(model_write || model_sleep)};
+    return '{model_read, model_read, model_write, model_write, model_read || model_write};
   endfunction
 
   function automatic power_t model_power();
@@ -100,7 +99,7 @@ module sequencer_tb;
 
   // comparisons
   function automatic access_t access_now();
-    return '{RWL_EN, SENSE_START, WWL_EN, WE, PRE_N, BIAS_EN};
+    return '{RWL_EN, SENSE_START, WWL_EN, WE, PRE_N};
   endfunction
 
   function automatic power_t power_now();
@@ -116,8 +115,8 @@ module sequencer_tb;
   endtask
 
   task automatic check_model(string label);
-    logic [13:0] outputs;
-    outputs = {A, RWL_EN, WWL_EN, WE, PRE_N, SENSE_START, BIAS_EN, CLAMP, SLEEP, SLEEP_MAIN, RDY};
+    logic [12:0] outputs;
+    outputs = {A, RWL_EN, WWL_EN, WE, PRE_N, SENSE_START, CLAMP, SLEEP, SLEEP_MAIN, RDY};
     checks++;
     if ($isunknown(outputs)) begin
       unknown_outputs++;
@@ -137,16 +136,29 @@ module sequencer_tb;
     model_reset();
   endtask
 
+  // released in the low phase, the address latches open at once if EN is high
+  task automatic reset_off();
+    RST_N = 1'b1;
+    if (!CLK && EN) model_address = A_IN;
+  endtask
+
+  // EN moves 1 ps ahead of the other pins, because in the zero-delay netlist an
+  // address latch closing and its data moving in the same instant race
+  task automatic set_inputs(logic en, logic we_in, logic pd, logic [3:0] address);
+    EN = en;
+    #1;
+    WE_IN = we_in;
+    PD = pd;
+    A_IN = address;
+  endtask
+
   // a 10 ns cycle with inputs settled 2 ns before the rising edge and
   // outputs checked in the middle of each phase
   task automatic cycle(string label, logic en, logic we_in, logic pd, logic [3:0] address,
                        access_t high_access, power_t high_power, logic [3:0] high_address,
                        access_t low_access, power_t low_power);
-    EN = en;
-    WE_IN = we_in;
-    PD = pd;
-    A_IN = address;
-    #2000 CLK = 1'b1;
+    set_inputs(en, we_in, pd, address);
+    #1999 CLK = 1'b1;
     if (RST_N) model_rise(en, we_in, pd, address);
     #2500 check({label, " high"}, high_access, high_power, high_address);
     #2500 CLK = 1'b0;
@@ -155,17 +167,29 @@ module sequencer_tb;
     #500;
   endtask
 
+  // a cycle with the host's timing, its pins for the next cycle moving 0.3 ns
+  // after the rising edge; starts and ends with CLK low
+  task automatic host_cycle(string label, access_t access, logic next_en, logic next_we_in,
+                            logic [3:0] next_address);
+    CLK = 1'b1;
+    model_rise(EN, WE_IN, PD, A_IN);
+    #300 set_inputs(next_en, next_we_in, 1'b0, next_address);
+    #2199 check({label, " high"}, access, READY, model_address);
+    #2500 CLK = 1'b0;
+    model_fall();
+    if (next_en) model_address = next_address;
+    #1 check({label, " fallen"}, IDLE, READY, model_address);
+    #4999;
+  endtask
+
   int cycles_down = 0;
   int cycles_read = 0;
   int cycles_write = 0;
 
   // the same cycle, checked against the model alone
   task automatic free_cycle(logic en, logic we_in, logic pd, logic [3:0] address);
-    EN = en;
-    WE_IN = we_in;
-    PD = pd;
-    A_IN = address;
-    #2000 CLK = 1'b1;
+    set_inputs(en, we_in, pd, address);
+    #1999 CLK = 1'b1;
     if (RST_N) model_rise(en, we_in, pd, address);
     cycles_down += model_mode == MODE_DOWN;
     cycles_read += model_read;
@@ -184,13 +208,13 @@ module sequencer_tb;
   initial begin
     // reset with no clock, driven from high to low because the flops act on its edge
     #500 reset_on();
-    #500 check("reset", IDLE_SLEEP, ASLEEP, 4'd0);
+    #500 check("reset", IDLE, ASLEEP, 4'd0);
     #1000 RST_N = 1'b1;
-    #1000 check("reset released", IDLE_SLEEP, ASLEEP, 4'd0);
+    #1000 check("reset released", IDLE, ASLEEP, 4'd0);
 
     // two-step exit, the access at the second edge is not served
-    cycle("exit sleep",   1, 0, 0, 4'd5, IDLE, WAKING, 4'd0, IDLE, WAKING);
-    cycle("exit clamp",   1, 0, 0, 4'd5, IDLE, READY,  4'd0, IDLE, READY);
+    cycle("exit sleep",   1, 0, 0, 4'd5, IDLE, WAKING, 4'd5, IDLE, WAKING);
+    cycle("exit clamp",   1, 0, 0, 4'd5, IDLE, READY,  4'd5, IDLE, READY);
 
     // reads, back to back, then writes and an idle cycle
     cycle("read 5",       1, 0, 0, 4'd5, READ,  READY, 4'd5, IDLE, READY);
@@ -203,47 +227,65 @@ module sequencer_tb;
     cycle("write 3",      1, 1, 0, 4'd3, WRITE, READY, 4'd3, IDLE, READY);
 
     // entry ignores the access and needs no later edge
-    cycle("enter",        1, 0, 1, 4'd7, IDLE, CLAMPED, 4'd3, IDLE_SLEEP, ASLEEP);
-    #100000 check("clock stopped", IDLE_SLEEP, ASLEEP, 4'd3);
-    cycle("stay",         1, 1, 1, 4'd7, IDLE_SLEEP, ASLEEP, 4'd3, IDLE_SLEEP, ASLEEP);
-    cycle("exit sleep",   1, 0, 0, 4'd7, IDLE, WAKING, 4'd3, IDLE, WAKING);
-    cycle("exit clamp",   1, 0, 0, 4'd7, IDLE, READY,  4'd3, IDLE, READY);
+    cycle("enter",        1, 0, 1, 4'd7, IDLE, CLAMPED, 4'd7, IDLE, ASLEEP);
+    #100000 check("clock stopped", IDLE, ASLEEP, 4'd7);
+    cycle("stay",         1, 1, 1, 4'd7, IDLE, ASLEEP, 4'd7, IDLE, ASLEEP);
+    cycle("exit sleep",   1, 0, 0, 4'd7, IDLE, WAKING, 4'd7, IDLE, WAKING);
+    cycle("exit clamp",   1, 0, 0, 4'd7, IDLE, READY,  4'd7, IDLE, READY);
     cycle("read 7",       1, 0, 0, 4'd7, READ, READY,  4'd7, IDLE, READY);
 
     // a write at the edge where RDY rises is ignored as well
-    cycle("enter",        0, 0, 1, 4'd0, IDLE, CLAMPED, 4'd7, IDLE_SLEEP, ASLEEP);
-    cycle("exit sleep",   1, 1, 0, 4'd2, IDLE, WAKING,  4'd7, IDLE, WAKING);
-    cycle("exit clamp",   1, 1, 0, 4'd2, IDLE, READY,   4'd7, IDLE, READY);
+    cycle("enter",        0, 0, 1, 4'd0, IDLE, CLAMPED, 4'd7, IDLE, ASLEEP);
+    cycle("exit sleep",   1, 1, 0, 4'd2, IDLE, WAKING,  4'd2, IDLE, WAKING);
+    cycle("exit clamp",   1, 1, 0, 4'd2, IDLE, READY,   4'd2, IDLE, READY);
     cycle("write 2",      1, 1, 0, 4'd2, WRITE, READY,  4'd2, IDLE, READY);
 
     // power-down requested again in the middle of the exit
-    cycle("enter",        0, 0, 1, 4'd0, IDLE, CLAMPED, 4'd2, IDLE_SLEEP, ASLEEP);
+    cycle("enter",        0, 0, 1, 4'd0, IDLE, CLAMPED, 4'd2, IDLE, ASLEEP);
     cycle("exit sleep",   0, 0, 0, 4'd0, IDLE, WAKING,  4'd2, IDLE, WAKING);
-    cycle("back down",    1, 0, 1, 4'd1, IDLE, WAKING,  4'd2, IDLE_SLEEP, ASLEEP);
-    cycle("exit sleep",   1, 1, 0, 4'd1, IDLE, WAKING,  4'd2, IDLE, WAKING);
-    cycle("exit clamp",   1, 1, 0, 4'd1, IDLE, READY,   4'd2, IDLE, READY);
+    cycle("back down",    1, 0, 1, 4'd1, IDLE, WAKING,  4'd1, IDLE, ASLEEP);
+    cycle("exit sleep",   1, 1, 0, 4'd1, IDLE, WAKING,  4'd1, IDLE, WAKING);
+    cycle("exit clamp",   1, 1, 0, 4'd1, IDLE, READY,   4'd1, IDLE, READY);
     cycle("write 1",      1, 1, 0, 4'd1, WRITE, READY,  4'd1, IDLE, READY);
 
     // reset in power-down keeps the clamps, a later exit is the normal one
-    cycle("enter",        0, 0, 1, 4'd0, IDLE, CLAMPED, 4'd1, IDLE_SLEEP, ASLEEP);
+    cycle("enter",        0, 0, 1, 4'd0, IDLE, CLAMPED, 4'd1, IDLE, ASLEEP);
     reset_on();
-    #1000 check("reset asleep", IDLE_SLEEP, ASLEEP, 4'd0);
-    cycle("held in reset", 1, 0, 0, 4'd4, IDLE_SLEEP, ASLEEP, 4'd0, IDLE_SLEEP, ASLEEP);
-    RST_N = 1'b1;
-    cycle("stay",         1, 0, 1, 4'd4, IDLE_SLEEP, ASLEEP, 4'd0, IDLE_SLEEP, ASLEEP);
-    cycle("exit sleep",   1, 0, 0, 4'd4, IDLE, WAKING, 4'd0, IDLE, WAKING);
-    cycle("exit clamp",   1, 0, 0, 4'd4, IDLE, READY,  4'd0, IDLE, READY);
+    #1000 check("reset asleep", IDLE, ASLEEP, 4'd0);
+    cycle("held in reset", 1, 0, 0, 4'd4, IDLE, ASLEEP, 4'd0, IDLE, ASLEEP);
+    reset_off();
+    #1 check("released with EN high", IDLE, ASLEEP, 4'd4);
+    cycle("stay",         1, 0, 1, 4'd4, IDLE, ASLEEP, 4'd4, IDLE, ASLEEP);
+    cycle("exit sleep",   1, 0, 0, 4'd4, IDLE, WAKING, 4'd4, IDLE, WAKING);
+    cycle("exit clamp",   1, 0, 0, 4'd4, IDLE, READY,  4'd4, IDLE, READY);
     cycle("read 4",       1, 0, 0, 4'd4, READ, READY,  4'd4, IDLE, READY);
 
     // reset during the exit, between its two edges
-    cycle("enter",        0, 0, 1, 4'd0, IDLE, CLAMPED, 4'd4, IDLE_SLEEP, ASLEEP);
+    cycle("enter",        0, 0, 1, 4'd0, IDLE, CLAMPED, 4'd4, IDLE, ASLEEP);
     cycle("exit sleep",   0, 0, 0, 4'd0, IDLE, WAKING,  4'd4, IDLE, WAKING);
     reset_on();
-    #1000 check("reset waking", IDLE_SLEEP, ASLEEP, 4'd0);
-    RST_N = 1'b1;
-    cycle("stay",         1, 0, 1, 4'd6, IDLE_SLEEP, ASLEEP, 4'd0, IDLE_SLEEP, ASLEEP);
-    cycle("exit sleep",   1, 0, 0, 4'd6, IDLE, WAKING, 4'd0, IDLE, WAKING);
-    cycle("exit clamp",   1, 0, 0, 4'd6, IDLE, READY,  4'd0, IDLE, READY);
+    #1000 check("reset waking", IDLE, ASLEEP, 4'd0);
+    reset_off();
+    cycle("stay",         1, 0, 1, 4'd6, IDLE, ASLEEP, 4'd6, IDLE, ASLEEP);
+    cycle("exit sleep",   1, 0, 0, 4'd6, IDLE, WAKING, 4'd6, IDLE, WAKING);
+    cycle("exit clamp",   1, 0, 0, 4'd6, IDLE, READY,  4'd6, IDLE, READY);
+
+    // the host's own timing: the address holds through the high phase and
+    // follows at the falling edge, once the pulse has ended
+    set_inputs(1, 1, 0, 4'd11);
+    #1999;
+    host_cycle("host write 11", WRITE, 1, 0, 4'd12);
+    host_cycle("host read 12",  READ,  1, 1, 4'd13);
+    host_cycle("host write 13", WRITE, 0, 0, 4'd14);
+    host_cycle("host idle",     IDLE,  1, 0, 4'd15);
+    host_cycle("host read 15",  READ,  1, 1, 4'd15);
+
+    // power-down and wake-up with EN and WE held high throughout
+    cycle("enter",        1, 1, 1, 4'd9, IDLE, CLAMPED, 4'd9, IDLE, ASLEEP);
+    cycle("stay",         1, 1, 1, 4'd9, IDLE, ASLEEP,  4'd9, IDLE, ASLEEP);
+    cycle("exit sleep",   1, 1, 0, 4'd9, IDLE, WAKING,  4'd9, IDLE, WAKING);
+    cycle("exit clamp",   1, 1, 0, 4'd9, IDLE, READY,   4'd9, IDLE, READY);
+    cycle("write 9",      1, 1, 0, 4'd9, WRITE, READY,  4'd9, IDLE, READY);
 
     // reset in the high phase of a read ends the pulse at once
     EN = 1'b1;
@@ -253,10 +295,10 @@ module sequencer_tb;
     model_rise(1'b1, 1'b0, 1'b0, 4'd8);
     #1000 check("read 8", READ, READY, 4'd8);
     reset_on();
-    #500 check("reset in read", IDLE_SLEEP, ASLEEP, 4'd0);
+    #500 check("reset in read", IDLE, ASLEEP, 4'd0);
     #1000 CLK = 1'b0;
-    #1000 RST_N = 1'b1;
-    #1000 check("released", IDLE_SLEEP, ASLEEP, 4'd0);
+    #1000 reset_off();
+    #1000 check("released", IDLE, ASLEEP, 4'd8);
     #500;
 
     // seeded random traffic against the model, PD held for runs of cycles and
@@ -271,7 +313,7 @@ module sequencer_tb;
       if ($random(seed) % 150 == 0) begin
         reset_on();
         #1000 check_model("random reset");
-        RST_N = 1'b1;
+        reset_off();
         #500;
       end
       free_cycle(random_en, random_we, random_pd, random_address);
