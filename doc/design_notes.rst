@@ -98,6 +98,27 @@ A failing testbench gave no figure
    fault as a bench that gave no value, which is no catch. The testbench now ends normally and
    prints its counts, and only ``make sequencer-test`` turns a count above zero into an error.
 
+Sequencer latches mapped without their reset
+   The clock-gated sequencer first came out of synthesis with seven ``sg13g2_dlhq_1`` latches, which
+   have no reset, and the reset folded into their enable and data through AND gates, so RST_N sat
+   in the clock path of every gate. read_slang turns a latch with an asynchronous reset into a plain
+   latch behind a multiplexer, which dfflibmap cannot place on ``sg13g2_dllrq_1``. The sequencer and
+   the stock flow now read the RTL with Yosys's own SystemVerilog frontend, which keeps the reset
+   on the latch, and the synthesis script fails if any latch without reset or any generic cell is
+   left.
+
+Pulses two gates after the clock
+   With one latch for the access and one for WE, abc built RWL_EN and WE as gates on PRE_N, so those
+   two pulses fell two gates after CLK and the address latches, which open one latch delay after
+   the falling edge, lost one gate of their margin. Each pulse now has a latch of its own (access,
+   read and write), and each is one AND of CLK with its latch.
+
+Flow metrics report on the gated address clock
+   The stock flow spent more than seven CPU minutes in the metrics report after global routing and
+   did not finish. EN gates the address latches' clock, and ``report_checks -from`` on such an input
+   never ends. The flow sets SKIP_REPORT_METRICS, and the figures come from the flow's own timing
+   script as before.
+
 Benches
 -------
 

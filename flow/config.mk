@@ -12,6 +12,10 @@ export ABC_CLOCK_PERIOD_IN_PS = 10000
 # the SDC is sourced again once the clock tree is built, and the flow unsets SDC_FILE by then
 export SEQUENCER_SDC = $(SDC_FILE)
 
+# EN gates the address latches' clock, and the stock metrics report never ends
+# its report_checks -from on such an input
+export SKIP_REPORT_METRICS = 1
+
 # timing corners
 export LIB_FILES = $(KIT_LIBERTY)/sg13g2_stdcell_typ_1p20V_25C.lib
 export SLOW_LIB_FILES = $(KIT_LIBERTY)/sg13g2_stdcell_slow_1p08V_125C.lib
