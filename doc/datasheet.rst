@@ -86,8 +86,10 @@ An access is accepted at a rising edge of CLK where EN is high, PD is low and RD
 A read completes within the high phase of CLK. The falling edge ends the word-line pulse, resets
 the sense amplifiers and starts the precharge, and DOUT holds the word until the next read. A
 write latches DIN in the columns at the rising edge and drives the selected row while CLK is high.
-ADDR, EN, WE and PD are sampled by the sequencer's flip-flops. The macro is characterised with a
-10 ns clock of 50% duty.
+EN, WE and PD are taken at the rising edge by latches that are open while CLK is low. ADDR passes
+latches that are open while CLK is low and EN is high, so a new row is decoded in the low phase
+before its access, and an idle cycle leaves the decoder as it was. The macro is characterised with
+a 10 ns clock of 50% duty.
 
 DIN reaches the column latches through a delay of about 0.24 ns at the slow corner, and the latches
 close about 0.47 ns after the edge. A kit flip-flop driving DIN directly can change its output

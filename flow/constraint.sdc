@@ -42,7 +42,11 @@ set_input_delay {*}$outside -min 0.1 $soc_inputs
 # gates and start at the rising edge, the address latches open and launch the
 # next address at the falling edge, and the sleep controls move at either edge.
 # That keeps the read access inside the specification's 4.0 ns with the rest of
-# the read path at its budgeted 1.55 ns
+# the read path at its budgeted 1.55 ns.
+# OpenSTA does not time CLK through a pulse gate to its port as data. The path
+# from the gate's own latch through the same gate is timed instead, and it is
+# longer by the latch's delay and the latch's deeper clock tree, so it bounds
+# both edges of the pulse
 set_output_delay {*}$outside -max 3.5 $controls
 set_output_delay {*}$outside -max 3.5 -clock_fall -add_delay $controls
 set_output_delay {*}$outside -min 0.0 $controls
