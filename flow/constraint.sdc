@@ -44,9 +44,9 @@ set_input_delay {*}$outside -min 0.1 $soc_inputs
 # That keeps the read access inside the specification's 4.0 ns with the rest of
 # the read path at its budgeted 1.55 ns.
 # OpenSTA does not time CLK through a pulse gate to its port as data. The path
-# from the gate's own latch through the same gate is timed instead, and it is
-# longer by the latch's delay and the latch's deeper clock tree, so it bounds
-# both edges of the pulse
+# from the gate's own latch through the same gate is timed instead. It adds the
+# latch's delay, and in the routed sequencer it reaches the gate later than
+# CLK does, so it bounds both edges of the pulse
 set_output_delay {*}$outside -max 3.5 $controls
 set_output_delay {*}$outside -max 3.5 -clock_fall -add_delay $controls
 set_output_delay {*}$outside -min 0.0 $controls
