@@ -88,8 +88,9 @@ the sense amplifiers and starts the precharge, and DOUT holds the word until the
 write latches DIN in the columns at the rising edge and drives the selected row while CLK is high.
 EN, WE and PD are taken at the rising edge by latches that are open while CLK is low. ADDR passes
 latches that are open while CLK is low and EN is high, so a new row is decoded in the low phase
-before its access, and an idle cycle leaves the decoder as it was. The macro is characterised with
-a 10 ns clock of 50% duty.
+before its access, and an idle cycle leaves the decoder as it was. Every input is therefore due by
+about the falling edge that precedes its access (input timing below). The macro is
+characterised with a 10 ns clock of 50% duty.
 
 DIN reaches the column latches through a delay of about 0.24 ns at the slow corner, and the latches
 close about 0.47 ns after the edge. A kit flip-flop driving DIN directly can change its output
@@ -133,26 +134,26 @@ the routed sequencer (``make flow``), each corner alone with its own parasitics,
      - Hold (ns)
      - Source
    * - ADDR[3:0]
-     - 0.69
+     - 4.95
      - 0
-     - flow, slow corner (setup) and fast corner (hold); the hold slack is 0.15 ns or more
+     - flow, slow corner (setup) and fast corner (hold); the hold slack is 0.10 ns or more
    * - WE
-     - 0.95
+     - 4.75
      - 0
      - flow, as above
    * - EN
-     - 1.55
+     - 5.85
      - 0
-     - flow, as above
+     - flow, as above; EN gates the address latches, so it must settle before the falling edge
    * - PD
-     - 1.62
+     - 5.05
      - 0
      - flow, as above
    * - RST_N (release)
-     - 6.23
+     - 5.90
      - 0
-     - flow; the release is timed against the falling-edge flip-flops, so it may come up to
-       3.77 ns after a rising edge
+     - flow; the release is timed against the latches and the gated flip-flops, so it may come
+       up to 4.10 ns after a rising edge
    * - DIN[15:0]
      - 9.7
      - 0.3
