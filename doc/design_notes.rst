@@ -493,6 +493,31 @@ Write energy out of reach
    0.21 pJ, and the bitline capacitance) and in the sequencer's clocking (about 0.19 pJ), so the
    row stays unmet with its best figure until those are changed.
 
+Sequencer clocked in every cycle
+   The sequencer took 0.59 pJ of a write at tt, and 0.71 pJ when every write changed the row,
+   because all fourteen flip-flops were clocked in every cycle and each pulse was the XOR of a
+   toggle flip-flop and its falling-edge follower. Each pulse is now CLK gated by a latch that is
+   open while CLK is low, the address passes four latches that are open while CLK is low and EN is
+   high, and the four power-state flip-flops run on a clock gated by PD, clamp and down. The falling
+   edge of that gated clock also clocks the two followers, because clamp and down change only at a
+   rising edge that it let through. BIAS_EN, which switched in every write and drove nothing, is
+   gone. The figures at tt, from the energy bench and from a scratch copy of its deck whose writes
+   alternate between rows 3 and 4:
+
+   ===========================================  ==========  ==========
+   figure (pJ)                                  before      after
+   ===========================================  ==========  ==========
+   sequencer, one row written                   0.59        0.27
+   sequencer, row changed in every write        0.71        0.34
+   sequencer, alternate rows read               0.68        0.31
+   write, one row                               3.47        3.17
+   ===========================================  ==========  ==========
+
+   The address now moves at the falling edge, one latch delay after the pulse has fallen. In
+   scratch copies of the energy deck with the word lines saved, the new row's predecode select
+   crossed half the supply 0.29 to 0.31 ns at tt and 0.19 to 0.21 ns at ff after the enable copy
+   had fallen through it, and no word line of the new row rose above 20 mV.
+
 Leakage window inside a decay
    The first leakage figure (30 nA at tt) was taken 200 ns after power-down entry, while the
    current was still falling 4% every 20 ns as the periphery's floating nodes drained. The bench
