@@ -98,6 +98,27 @@ A failing testbench gave no figure
    fault as a bench that gave no value, which is no catch. The testbench now ends normally and
    prints its counts, and only ``make sequencer-test`` turns a count above zero into an error.
 
+Sequencer latches mapped without their reset
+   The clock-gated sequencer first came out of synthesis with seven ``sg13g2_dlhq_1`` latches, which
+   have no reset, and the reset folded into their enable and data through AND gates, so RST_N sat
+   in the clock path of every gate. read_slang turns a latch with an asynchronous reset into a plain
+   latch behind a multiplexer, which dfflibmap cannot place on ``sg13g2_dllrq_1``. The sequencer and
+   the stock flow now read the RTL with Yosys's own SystemVerilog frontend, which keeps the reset
+   on the latch, and the synthesis script fails if any latch without reset or any generic cell is
+   left.
+
+Pulses two gates after the clock
+   With one latch for the access and one for WE, abc built RWL_EN and WE as gates on PRE_N, so those
+   two pulses fell two gates after CLK and the address latches, which open one latch delay after
+   the falling edge, lost one gate of their margin. Each pulse now has a latch of its own (access,
+   read and write), and each is one AND of CLK with its latch.
+
+Flow metrics report on the gated address clock
+   The stock flow spent more than seven CPU minutes in the metrics report after global routing and
+   did not finish. EN gates the address latches' clock, and ``report_checks -from`` on such an input
+   never ends. The flow sets SKIP_REPORT_METRICS, and the figures come from the flow's own timing
+   script as before.
+
 Benches
 -------
 
@@ -471,6 +492,31 @@ Write energy out of reach
    What is left is in the drawn column (the latch clocking, 0.33 pJ, the cross-coupled keepers,
    0.21 pJ, and the bitline capacitance) and in the sequencer's clocking (about 0.19 pJ), so the
    row stays unmet with its best figure until those are changed.
+
+Sequencer clocked in every cycle
+   The sequencer took 0.59 pJ of a write at tt, and 0.71 pJ when every write changed the row,
+   because all fourteen flip-flops were clocked in every cycle and each pulse was the XOR of a
+   toggle flip-flop and its falling-edge follower. Each pulse is now CLK gated by a latch that is
+   open while CLK is low, the address passes four latches that are open while CLK is low and EN is
+   high, and the four power-state flip-flops run on a clock gated by PD, clamp and down. The falling
+   edge of that gated clock also clocks the two followers, because clamp and down change only at a
+   rising edge that it let through. BIAS_EN, which switched in every write and drove nothing, is
+   gone. The figures at tt, from the energy bench and from a scratch copy of its deck whose writes
+   alternate between rows 3 and 4:
+
+   ===========================================  ==========  ==========
+   figure (pJ)                                  before      after
+   ===========================================  ==========  ==========
+   sequencer, one row written                   0.59        0.27
+   sequencer, row changed in every write        0.71        0.34
+   sequencer, alternate rows read               0.68        0.31
+   write, one row                               3.47        3.17
+   ===========================================  ==========  ==========
+
+   The address now moves at the falling edge, one latch delay after the pulse has fallen. In
+   scratch copies of the energy deck with the word lines saved, the new row's predecode select
+   crossed half the supply 0.29 to 0.31 ns at tt and 0.19 to 0.21 ns at ff after the enable copy
+   had fallen through it, and no word line of the new row rose above 20 mV.
 
 Leakage window inside a decay
    The first leakage figure (30 nA at tt) was taken 200 ns after power-down entry, while the

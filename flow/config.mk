@@ -6,12 +6,15 @@ export DESIGN_NAME = sequencer
 export PLATFORM = ihp-sg13g2
 
 export VERILOG_FILES = $(PROJECT_ROOT)/rtl/sequencer.sv
-export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(FLOW_SOURCES)constraint.sdc
 export ABC_CLOCK_PERIOD_IN_PS = 10000
 
 # the SDC is sourced again once the clock tree is built, and the flow unsets SDC_FILE by then
 export SEQUENCER_SDC = $(SDC_FILE)
+
+# EN gates the address latches' clock, and the stock metrics report never ends
+# its report_checks -from on such an input
+export SKIP_REPORT_METRICS = 1
 
 # timing corners
 export LIB_FILES = $(KIT_LIBERTY)/sg13g2_stdcell_typ_1p20V_25C.lib
