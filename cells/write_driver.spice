@@ -21,12 +21,12 @@ XMbck_n keep   data_b VSS  VSS sg13_lv_nmos w=0.15u l=0.13u as=0.0435p ad=0.0435
 XMfb_n  keep   open_b data VSS sg13_lv_nmos w=0.15u l=0.13u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 XMfb_p  keep   open   data VDD sg13_lv_pmos w=0.15u l=0.13u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 
-* pull-downs into one footer, only one side conducts in a write
-* data devices 1u, half the old junction on each bitline, which a write charges in full every cycle
+* pull-downs into one WE footer, only one side conducts in a write
+* data devices 1u, so each bitline carries half the drain junction of the old 2u WE device
 XMdd_bl  BL  data_b foot VSS sg13_lv_nmos w=1.0u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XMdd_blb BLB data   foot VSS sg13_lv_nmos w=1.0u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-* footer 1.5u, 1.5u of WE_COL gate against 4u before, and wide enough that the data device sets
-* the stack (write at ss 0.50 ns against 0.57 ns with a 1u footer)
+* footer 1.5u, against 4u of WE_COL gate in the old stacks, and wider than the data devices so
+* that they set the pull-down; a 1u footer wrote about 0.07 ns slower at ss
 XMfoot   foot WE     VSS  VSS sg13_lv_nmos w=1.5u l=0.13u as=0.435p ad=0.435p ps=3.58u pd=3.58u
 
 * cross-coupled pull-ups hold the high bitline at VDDP while the other is driven low
