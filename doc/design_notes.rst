@@ -520,6 +520,21 @@ Word-line driver drawn for the write row
    through a word-line driver, and a configuration of kind analog wants every cell of the bench
    drawn. The word-line driver is drawn as a sixth leaf.
 
+Write driver wider than two cell pitches
+   The first drawn write driver was 9.69 um wide, with the DIN latch in one row beside the
+   bitline pull-downs, and set the column's right edge. The latch now runs across the whole
+   6.84 um over the pull-downs and is drawn in its own coordinates, moved into place by the
+   layout script. The bitlines cross it on Metal3, because its ground and supply straps and the
+   data line to the pull-down use Metal2, and the straps are placed to keep clear of the Metal2
+   bitlines above the latch.
+
+Via pads in the redrawn write driver
+   The first 6.84 um drawing failed M1.b once and M1.d and M2.d three times each. The via from
+   the latch's data track to its Metal2 drop came 0.175 um under the open track, so the via sits
+   on the data line in the channel between the latch rows. The gate contacts of the pull-downs
+   and the footer, and the Metal3 drops of the bitlines, had pads under the minimum area and
+   were enlarged.
+
 An unreadable GDS
    One column build wrote a GDS that KLayout could not read ("STRNAME record expected"); eleven
    rebuilds did not repeat it. The make rule reads every GDS back and fails the build on a bad one.

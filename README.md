@@ -29,7 +29,7 @@ The macro has one supply. The array, the sequencer, the word-line and bitline cl
 
 The sense-enable delay starts from the decoder's enable copy (rwl_en_d), where the sixteen word-line gates see it. Three copies of the cell's read stack discharge a small ramp, binary-weighted MOS loads switched in by TRIM lengthen it in equal steps, and a detector and driver raise SAE. The replica draws current only while it fires.
 
-The drawn core is one column: sixteen cells, precharge, write driver and sense amplifier, in Magic Tcl from the kit's device generators (layout/), 12.9 um by 91.1 um. The word-line driver is drawn too. Every bench of the macro simulates these leaves from their extracted layouts, and the rest of the periphery from its schematic with estimated wire loads.
+The drawn core is one column: sixteen cells, precharge, write driver and sense amplifier, in Magic Tcl from the kit's device generators (layout/), 10.0 um by 93.0 um. The word-line driver is drawn too. Every bench of the macro simulates these leaves from their extracted layouts, and the rest of the periphery from its schematic with estimated wire loads.
 
 ![column layout](doc/column_layout.png)
 
