@@ -25,9 +25,10 @@ XMfb_p  keep   open   data VDD sg13_lv_pmos w=0.15u l=0.13u as=0.0435p ad=0.0435
 * data devices 1u, so each bitline carries half the drain junction of the old 2u WE device
 XMdd_bl  BL  data_b foot VSS sg13_lv_nmos w=1.0u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XMdd_blb BLB data   foot VSS sg13_lv_nmos w=1.0u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-* footer 1.5u, against 4u of WE_COL gate in the old stacks, and wider than the data devices so
-* that they set the pull-down; a 1u footer wrote about 0.07 ns slower at ss
-XMfoot   foot WE     VSS  VSS sg13_lv_nmos w=1.5u l=0.13u as=0.435p ad=0.435p ps=3.58u pd=3.58u
+* footer 1u, a quarter of the WE_COL gate of the old stacks
+* the foot node is recharged from a bitline after every write, so a wider footer costs precharge
+* energy. A 2u footer wrote faster but saved less in a scratch energy run (3.45 against 3.43 pJ)
+XMfoot   foot WE     VSS  VSS sg13_lv_nmos w=1.0u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 
 * cross-coupled pull-ups hold the high bitline at VDDP while the other is driven low
 * kept narrow so they stay a weak keeper during reads

@@ -11,7 +11,6 @@ set y_big 1.0
 set y_gate 2.25
 set y_foot 1.75
 set x_footer 3.15
-set y_footer 1.15
 set y_cross 6.7
 set y_vddp [expr {$y_cross + 1.28}]
 set y_vdd [expr {$y_vddp + 0.44}]
@@ -43,13 +42,13 @@ rect m2 -0.4 1.8 -0.11 [expr {$y_gate + 0.1}]
 route m2 0.2 -0.18 [expr {$y_gate + 0.41}] 0.255 [expr {$y_gate + 0.41}] 0.255 $y_gate
 
 # footer
-nmos 1.5 0.13 $x_footer $y_footer
-route poly 0.13 $x_footer $y_footer $x_footer $y_gate
+nmos 1.0 0.13 $x_footer $y_big
+route poly 0.13 $x_footer $y_big $x_footer $y_gate
 polycontact $x_footer $y_gate horizontal
 via1 $x_footer $y_gate horizontal
 rect m1 [expr {$x_footer - 0.145}] [expr {$y_gate - 0.105}] [expr {$x_footer + 0.145}] [expr {$y_gate + 0.22}]
-route m1 0.16 0 $y_big 0 $y_foot [expr {$x_footer - 0.255}] $y_foot [expr {$x_footer - 0.255}] $y_footer
-route m1 0.16 [expr {$x_footer + 0.255}] $y_footer [expr {$x_footer + 0.255}] $y_tie
+route m1 0.16 0 $y_big 0 $y_foot [expr {$x_footer - 0.255}] $y_foot [expr {$x_footer - 0.255}] $y_big
+route m1 0.16 [expr {$x_footer + 0.255}] $y_big [expr {$x_footer + 0.255}] $y_tie
 
 # cross-coupled pull-ups
 pmos 0.3 0.13 -0.255 $y_cross
