@@ -60,6 +60,13 @@ Sense amplifier offset from its layout
    (about 2 mV), an SAE contact under the left latch gate (1.5 mV) and an output crossing over one
    inner strap (0.75 mV).
 
+Energy bench stopped by the write driver's footer
+   With the first shared-footer write driver (1u data devices, a 1.5u footer) the energy bench at
+   tt stopped with "timestep too small" at the package node 106.2 ns into the run, in the write of
+   row 4, as the sixteen bitlines reached ground and the cells flipped. Scratch runs of the same
+   deck with the extracted footer set to 1u and to 2u ran through, at 3.43 and 3.45 pJ. The footer
+   is 1u, which cost least.
+
 Icarus reset at time zero
    With RST_N low from the first instant, no flip-flop saw a reset edge and every sequencer output
    stayed unknown. The testbench now drives RST_N high and then low. The d_cosim shim starts every
@@ -471,6 +478,12 @@ Write energy out of reach
    What is left is in the drawn column (the latch clocking, 0.33 pJ, the cross-coupled keepers,
    0.21 pJ, and the bitline capacitance) and in the sequencer's clocking (about 0.19 pJ), so the
    row stays unmet with its best figure until those are changed.
+
+   A write driver with one WE footer for both bitlines (1u data devices, a 1u footer, commit
+   0c0f999) took the figure from 3.47 to 3.43 pJ in the energy bench at tt. The decoder and
+   column controls fell from 0.94 to 0.86 pJ with a quarter of the WE_COL gate, but the precharge
+   rose from 1.07 to 1.09 pJ and the drivers from 0.75 to 0.78 pJ, probably because the foot
+   node, which sits at about 0.85 V between writes, is recharged from a bitline after each one.
 
 Leakage window inside a decay
    The first leakage figure (30 nA at tt) was taken 200 ns after power-down entry, while the
