@@ -60,6 +60,13 @@ Sense amplifier offset from its layout
    (about 2 mV), an SAE contact under the left latch gate (1.5 mV) and an output crossing over one
    inner strap (0.75 mV).
 
+Energy bench stopped by the write driver's footer
+   With the first shared-footer write driver (1u data devices, a 1.5u footer) the energy bench at
+   tt stopped with "timestep too small" at the package node 106.2 ns into the run, in the write of
+   row 4, as the sixteen bitlines reached ground and the cells flipped. Scratch runs of the same
+   deck with the extracted footer set to 1u and to 2u ran through, at 3.43 and 3.45 pJ. The footer
+   is 1u, which cost least.
+
 Icarus reset at time zero
    With RST_N low from the first instant, no flip-flop saw a reset edge and every sequencer output
    stayed unknown. The testbench now drives RST_N high and then low. The d_cosim shim starts every
@@ -493,18 +500,6 @@ Write energy out of reach
    0.21 pJ, and the bitline capacitance) and in the sequencer's clocking (about 0.19 pJ), so the
    row stays unmet with its best figure until those are changed.
 
-Sequencer clocked in every cycle
-   The sequencer took 0.59 pJ of a write at tt, and 0.71 pJ when every write changed the row,
-   because all fourteen flip-flops were clocked in every cycle and each pulse was the XOR of a
-   toggle flip-flop and its falling-edge follower. Each pulse is now CLK gated by a latch that is
-   open while CLK is low, the address passes four latches that are open while CLK is low and EN is
-   high, and the four power-state flip-flops run on a clock gated by PD, clamp and down. The falling
-   edge of that gated clock also clocks the two followers, because clamp and down change only at a
-   rising edge that it let through. BIAS_EN, which switched in every write and drove nothing, is
-   gone. The figures at tt, from the energy bench and from a scratch copy of its deck whose writes
-   alternate between rows 3 and 4:
-
-   ===========================================  ==========  ==========
    figure (pJ)                                  before      after
    ===========================================  ==========  ==========
    sequencer, one row written                   0.59        0.27
@@ -517,7 +512,25 @@ Sequencer clocked in every cycle
    scratch copies of the energy deck with the word lines saved, the new row's predecode select
    crossed half the supply 0.29 to 0.31 ns at tt and 0.19 to 0.21 ns at ff after the enable copy
    had fallen through it, and no word line of the new row rose above 20 mV.
+=======
+   A write driver with one WE footer for both bitlines (1u data devices, a 1u footer, commit
+   0c0f999) took the figure from 3.47 to 3.43 pJ in the energy bench at tt. The decoder and
+   column controls fell from 0.94 to 0.86 pJ with a quarter of the WE_COL gate, but the precharge
+   rose from 1.07 to 1.09 pJ and the drivers from 0.75 to 0.78 pJ, probably because the foot
+   node, which sits at about 0.85 V between writes, is recharged from a bitline after each one.
 
+Sequencer clocked in every cycle
+   The sequencer took 0.59 pJ of a write at tt, and 0.71 pJ when every write changed the row,
+   because all fourteen flip-flops were clocked in every cycle and each pulse was the XOR of a
+   toggle flip-flop and its falling-edge follower. Each pulse is now CLK gated by a latch that is
+   open while CLK is low, the address passes four latches that are open while CLK is low and EN is
+   high, and the four power-state flip-flops run on a clock gated by PD, clamp and down. The falling
+   edge of that gated clock also clocks the two followers, because clamp and down change only at a
+   rising edge that it let through. BIAS_EN, which switched in every write and drove nothing, is
+   gone. The figures at tt, from the energy bench and from a scratch copy of its deck whose writes
+   alternate between rows 3 and 4:
+
+   ===========================================  ==========  ===
 Leakage window inside a decay
    The first leakage figure (30 nA at tt) was taken 200 ns after power-down entry, while the
    current was still falling 4% every 20 ns as the periphery's floating nodes drained. The bench
@@ -565,6 +578,21 @@ Word-line driver drawn for the write row
    The column's write row read "met on the schematic" and failed, because its bench drives row 0
    through a word-line driver, and a configuration of kind analog wants every cell of the bench
    drawn. The word-line driver is drawn as a sixth leaf.
+
+Write driver wider than two cell pitches
+   The first drawn write driver was 9.69 um wide, with the DIN latch in one row beside the
+   bitline pull-downs, and set the column's right edge. The latch now runs across the whole
+   6.84 um over the pull-downs and is drawn in its own coordinates, moved into place by the
+   layout script. The bitlines cross it on Metal3, because its ground and supply straps and the
+   data line to the pull-down use Metal2, and the straps are placed to keep clear of the Metal2
+   bitlines above the latch.
+
+Via pads in the redrawn write driver
+   The first 6.84 um drawing failed M1.b once and M1.d and M2.d three times each. The via from
+   the latch's data track to its Metal2 drop came 0.175 um under the open track, so the via sits
+   on the data line in the channel between the latch rows. The gate contacts of the pull-downs
+   and the footer, and the Metal3 drops of the bitlines, had pads under the minimum area and
+   were enlarged.
 
 An unreadable GDS
    One column build wrote a GDS that KLayout could not read ("STRNAME record expected"); eleven
