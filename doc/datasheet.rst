@@ -93,8 +93,11 @@ write latches DIN in the columns at the rising edge and drives the selected row 
 EN, WE and PD are taken at the rising edge by latches that are open while CLK is low. ADDR passes
 latches that are open while CLK is low and EN is high, so a new row is decoded in the low phase
 before its access, and an idle cycle leaves the decoder as it was. Every input is therefore due by
-about the falling edge that precedes its access (input timing below). The macro is
-characterised with a 10 ns clock of 50% duty.
+about the falling edge that precedes its access (input timing below). CLK runs at up to
+100 MHz (a period of at least 10 ns) with a 50% duty cycle, and every figure here is characterised
+at that rate. The upper limit is set by the half-cycle input timing and by the wake-up, whose
+trickle phase lasts one period: a faster clock would open the main header on a lower VDDP and
+raise the inrush above the figure given under Power.
 
 DIN reaches the column latches through a delay of about 0.24 ns at the slow corner, and the latches
 close about 0.47 ns after the edge. A kit flip-flop driving DIN directly can change its output
