@@ -500,19 +500,6 @@ Write energy out of reach
    0.21 pJ, and the bitline capacitance) and in the sequencer's clocking (about 0.19 pJ), so the
    row stays unmet with its best figure until those are changed.
 
-   figure (pJ)                                  before      after
-   ===========================================  ==========  ==========
-   sequencer, one row written                   0.59        0.27
-   sequencer, row changed in every write        0.71        0.34
-   sequencer, alternate rows read               0.68        0.31
-   write, one row                               3.47        3.17
-   ===========================================  ==========  ==========
-
-   The address now moves at the falling edge, one latch delay after the pulse has fallen. In
-   scratch copies of the energy deck with the word lines saved, the new row's predecode select
-   crossed half the supply 0.29 to 0.31 ns at tt and 0.19 to 0.21 ns at ff after the enable copy
-   had fallen through it, and no word line of the new row rose above 20 mV.
-=======
    A write driver with one WE footer for both bitlines (1u data devices, a 1u footer, commit
    0c0f999) took the figure from 3.47 to 3.43 pJ in the energy bench at tt. The decoder and
    column controls fell from 0.94 to 0.86 pJ with a quarter of the WE_COL gate, but the precharge
@@ -530,7 +517,20 @@ Sequencer clocked in every cycle
    gone. The figures at tt, from the energy bench and from a scratch copy of its deck whose writes
    alternate between rows 3 and 4:
 
-   ===========================================  ==========  ===
+   ===========================================  ==========  ==========
+   figure (pJ)                                  before      after
+   ===========================================  ==========  ==========
+   sequencer, one row written                   0.59        0.27
+   sequencer, row changed in every write        0.71        0.34
+   sequencer, alternate rows read               0.68        0.31
+   write, one row                               3.47        3.17
+   ===========================================  ==========  ==========
+
+   The address now moves at the falling edge, one latch delay after the pulse has fallen. In
+   scratch copies of the energy deck with the word lines saved, the new row's predecode select
+   crossed half the supply 0.29 to 0.31 ns at tt and 0.19 to 0.21 ns at ff after the enable copy
+   had fallen through it, and no word line of the new row rose above 20 mV.
+
 Leakage window inside a decay
    The first leakage figure (30 nA at tt) was taken 200 ns after power-down entry, while the
    current was still falling 4% every 20 ns as the periphery's floating nodes drained. The bench
