@@ -21,14 +21,11 @@ XMbck_n keep   data_b VSS  VSS sg13_lv_nmos w=0.15u l=0.13u as=0.0435p ad=0.0435
 XMfb_n  keep   open_b data VSS sg13_lv_nmos w=0.15u l=0.13u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 XMfb_p  keep   open   data VDD sg13_lv_pmos w=0.15u l=0.13u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 
-* pull-downs into one WE footer, only one side conducts in a write
-* data devices 1u, so each bitline carries half the drain junction of the old 2u WE device
-XMdd_bl  BL  data_b foot VSS sg13_lv_nmos w=1.0u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMdd_blb BLB data   foot VSS sg13_lv_nmos w=1.0u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-* footer 1u, a quarter of the WE_COL gate of the old stacks
-* the foot node is recharged from a bitline after every write, so a wider footer costs precharge
-* energy. A 2u footer wrote faster but saved less in a scratch energy run (3.45 against 3.43 pJ)
-XMfoot   foot WE     VSS  VSS sg13_lv_nmos w=1.0u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+* pull-downs, stacked with WE, each discharges 45 fF well inside the word-line pulse
+XMdn_bl   BL  WE     x_bl  VSS sg13_lv_nmos w=2.0u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XMdd_bl   x_bl data_b VSS  VSS sg13_lv_nmos w=2.0u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XMdn_blb  BLB WE     x_blb VSS sg13_lv_nmos w=2.0u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XMdd_blb  x_blb data VSS   VSS sg13_lv_nmos w=2.0u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 
 * cross-coupled pull-ups hold the high bitline at VDDP while the other is driven low
 * kept narrow so they stay a weak keeper during reads

@@ -31,7 +31,7 @@ The array, the sequencer, the clamps, the output isolation and the header gate d
 Every other block sits on VDDP, which a two-step PMOS header (a trickle device, then the main
 device) feeds from VDD. A 10 pF MIM capacitor behind a 10 ohm poly resistor decouples VDD inside
 the macro. The drawn column (sixteen cells, precharge, write driver and sense amplifier) is
-10.0 um by 93.0 um.
+12.9 um by 91.1 um.
 
 .. image:: column_layout.png
    :width: 30%

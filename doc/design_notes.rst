@@ -60,13 +60,6 @@ Sense amplifier offset from its layout
    (about 2 mV), an SAE contact under the left latch gate (1.5 mV) and an output crossing over one
    inner strap (0.75 mV).
 
-Energy bench stopped by the write driver's footer
-   With the first shared-footer write driver (1u data devices, a 1.5u footer) the energy bench at
-   tt stopped with "timestep too small" at the package node 106.2 ns into the run, in the write of
-   row 4, as the sixteen bitlines reached ground and the cells flipped. Scratch runs of the same
-   deck with the extracted footer set to 1u and to 2u ran through, at 3.43 and 3.45 pJ. The footer
-   is 1u, which cost least.
-
 Icarus reset at time zero
    With RST_N low from the first instant, no flip-flop saw a reset edge and every sequencer output
    stayed unknown. The testbench now drives RST_N high and then low. The d_cosim shim starts every
@@ -500,11 +493,24 @@ Write energy out of reach
    0.21 pJ, and the bitline capacitance) and in the sequencer's clocking (about 0.19 pJ), so the
    row stays unmet with its best figure until those are changed.
 
-   A write driver with one WE footer for both bitlines (1u data devices, a 1u footer, commit
-   0c0f999) took the figure from 3.47 to 3.43 pJ in the energy bench at tt. The decoder and
-   column controls fell from 0.94 to 0.86 pJ with a quarter of the WE_COL gate, but the precharge
-   rose from 1.07 to 1.09 pJ and the drivers from 0.75 to 0.78 pJ, probably because the foot
-   node, which sits at about 0.85 V between writes, is recharged from a bitline after each one.
+Shared WE footer in the write driver
+   Each bitline's pull-down was a 2u device on WE stacked on a 2u data device, so WE_COL carried
+   sixteen columns of 4u of gate. A write driver with one WE footer for both bitlines, 1u data
+   devices and a 1u footer, was drawn 6.84 um wide (commit 0c0f999: the latch across the whole
+   width over the pull-downs, the bitlines crossing it on Metal3, and via and contact pads enlarged
+   after M1.b, M1.d and M2.d errors) and passed the column's sign-off. The energy bench at tt gave
+   3.75 pJ on the four-row pattern and 3.43 pJ on the one-row pattern (read 5.60 pJ, read access at
+   ss 2.14 ns), against 3.80 and 3.47 pJ, with the decoder and column controls 0.08 pJ lower and
+   the precharge and drivers 0.04 pJ higher, the foot node being recharged from a bitline after each
+   write. With a 1.5u footer the same bench stopped on "timestep too small" at the package node as
+   the bitlines reached ground.
+   The write itself became 47 to 64% slower (0.585 ns at ss in the column's sign-off against
+   0.39 ns), because the data device of a written one is gated by data, which the closed latch holds
+   only through its keeper, and the falling bitline and foot couple through that gate and pull data
+   to about 0.95 V at tt. Restoring the old write times took 3.3u data devices and a 6.25u footer
+   (commit d66da61), more gate on WE_COL than the two stacks had, and 3.80 pJ on the four-row
+   pattern with the clock-gated sequencer, against 3.39 pJ with the stacked driver. The stacked
+   driver was kept.
 
 Sequencer clocked in every cycle
    The sequencer took 0.59 pJ of a write at tt, and 0.71 pJ when every write changed the row,
@@ -578,21 +584,6 @@ Word-line driver drawn for the write row
    The column's write row read "met on the schematic" and failed, because its bench drives row 0
    through a word-line driver, and a configuration of kind analog wants every cell of the bench
    drawn. The word-line driver is drawn as a sixth leaf.
-
-Write driver wider than two cell pitches
-   The first drawn write driver was 9.69 um wide, with the DIN latch in one row beside the
-   bitline pull-downs, and set the column's right edge. The latch now runs across the whole
-   6.84 um over the pull-downs and is drawn in its own coordinates, moved into place by the
-   layout script. The bitlines cross it on Metal3, because its ground and supply straps and the
-   data line to the pull-down use Metal2, and the straps are placed to keep clear of the Metal2
-   bitlines above the latch.
-
-Via pads in the redrawn write driver
-   The first 6.84 um drawing failed M1.b once and M1.d and M2.d three times each. The via from
-   the latch's data track to its Metal2 drop came 0.175 um under the open track, so the via sits
-   on the data line in the channel between the latch rows. The gate contacts of the pull-downs
-   and the footer, and the Metal3 drops of the bitlines, had pads under the minimum area and
-   were enlarged.
 
 An unreadable GDS
    One column build wrote a GDS that KLayout could not read ("STRNAME record expected"); eleven

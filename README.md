@@ -31,7 +31,7 @@ The sense-enable delay starts from the decoder's enable copy (rwl_en_d), where t
 
 The macro has no feedback amplifier and no self-biased block. The StrongARM sense amplifier is a clocked latch, and the replica stacks are switched by START with their gates on VDD, so nothing in the macro holds a bias point of its own. No stability or start-up row therefore applies.
 
-The drawn core is one column: sixteen cells, precharge, write driver and sense amplifier, in Magic Tcl from the kit's device generators (layout/), 10.0 um by 93.0 um. The word-line driver is drawn too. Every bench of the macro simulates these leaves from their extracted layouts, and the rest of the periphery from its schematic with estimated wire loads.
+The drawn core is one column: sixteen cells, precharge, write driver and sense amplifier, in Magic Tcl from the kit's device generators (layout/), 12.9 um by 91.1 um. The word-line driver is drawn too. Every bench of the macro simulates these leaves from their extracted layouts, and the rest of the periphery from its schematic with estimated wire loads.
 
 ![column layout](doc/column_layout.png)
 
