@@ -537,6 +537,23 @@ Sequencer clocked in every cycle
    crossed half the supply 0.29 to 0.31 ns at tt and 0.19 to 0.21 ns at ff after the enable copy
    had fallen through it, and no word line of the new row rose above 20 mV.
 
+Decoder stages sized to their loads
+   With the shared-footer write driver (1u footers) WE_COL's 8u/4u output stage was sized down to
+   5.6u/2.4u for about 135 fF of footers, latch inputs and wire. On that tree the energy bench at
+   tt went from 3.341 to 3.306 pJ on the four-row pattern (decoder 1.046 to 1.032 pJ, drivers 0.776
+   to 0.758 pJ), with read access and split at ss unchanged (1.790 ns, 64.2 mV). It was not kept,
+   because the stacked write driver came back and with it WE_COL's 148 fF, for which the 8u/4u
+   stage was sized. Smaller stages on the precharge side, a 5.2u/2.6u PRE_N_COL stage with a 1.2u
+   input stack and the PRE_N copy ending in a minimum inverter, took the figure to 3.274 pJ but
+   the split after trim fell from 64.2 to 62.2 mV at ss and from 63.8 to 60.8 mV at tt, so they
+   were dropped as well. The replica word line keeps a whole row's gates, because it already falls
+   70 ps (tt) to 110 ps (ss) ahead of a row's word line, and its inverters and the WE inverters are
+   minimum devices.
+   The decoder's one-row figure rose from 0.94 to 0.97 pJ with the clock-gated sequencer because
+   the measured window now holds the address move into the next write: the address latches open
+   in the low phase of the last measured write, which takes 0.37 pJ against 0.18 pJ in the other
+   low phases. It is the next access's decode moved earlier, not waste.
+
 Leakage window inside a decay
    The first leakage figure (30 nA at tt) was taken 200 ns after power-down entry, while the
    current was still falling 4% every 20 ns as the periphery's floating nodes drained. The bench
