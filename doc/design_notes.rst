@@ -489,9 +489,50 @@ Write energy out of reach
    8     7, with WE turning the precharge off early                         3.26    yes
    ====  =================================================================  ======  ===============================
 
-   What is left is in the drawn column (the latch clocking, 0.33 pJ, the cross-coupled keepers,
-   0.21 pJ, and the bitline capacitance) and in the sequencer's clocking (about 0.19 pJ), so the
-   row stays unmet with its best figure until those are changed.
+   What was left lay in the drawn column (the latch clocking, 0.33 pJ, the cross-coupled keepers,
+   0.21 pJ, and the bitline capacitance) and in the sequencer's clocking (about 0.19 pJ).
+
+   The energy bench then gained a second pattern (rows 3, 12, 5 and 10 written in turn, each with the
+   inverse of what it holds) and a 13 fF wire estimate on each predecode line, and the row takes the
+   larger of the two patterns: 3.80 pJ on the tree of commit 4b0cfda. A reviewed structure for four
+   blocks followed (design review, "Review of the write-energy structure"). Each attempt below is one
+   ``signoff sim`` run of the energy bench at tt, and of the trim bench at ss for read access:
+
+   ====  ==============================================  ========  =========  ======  =========  ==========================
+   #     change                                          one row   four rows  read    access ss  kept
+   ====  ==============================================  ========  =========  ======  =========  ==========================
+   9     clock-gated sequencer                           3.18      3.39       5.18    1.79       yes
+   10    shared WE footer, 1u devices                    3.43      3.75       5.60    2.14       no, write 50% slower
+   10b   10 sized for the old write times, with 9        3.58      3.80       5.33    not run    no, costs more
+   11    WE_COL stage 5.6u/2.4u, with 9 and 10                     3.31               1.79       no, load of 10 only
+   11b   11 with smaller precharge-side stages                     3.27               1.79       no, split 2 mV lower at ss
+   ====  ==============================================  ========  =========  ======  =========  ==========================
+
+   Figures in pJ and ns. The attempts in this table and the reasons for each are in the entries below.
+
+Floor of the present structure
+   The bench's breakdown on the four-row pattern at tt (attempt 9) shows where the rest goes. The
+   precharge restores one full-swing bitline in every column, 16 times 54.8 fC at 1.2 V, 1.05 pJ,
+   and the cells with their bitline metal are 39.3 fC of each 54.8 fC, so only less bitline
+   capacitance or less swing moves it. The decoder and column controls take about 1.1 pJ, of which
+   the four lines that toggle in every write across the sixteen columns (CLK_COL, WE_COL,
+   PRE_N_COL and the selected write word line) take 0.23 pJ in their 40 fF wire estimates alone,
+   their gates about 0.35 pJ more, and the two predecode lines that rise in every write about
+   0.10 pJ. The write drivers take about 0.76 pJ: the DIN hold delay (six inverters in every bit),
+   the latch's clocking on CLK_COL in every column, its data nodes and the keepers' charge, each
+   held by the write's hold margin or its order. The sequencer, at 0.34 pJ, is within its 0.35 pJ
+   budget. The row therefore stays about 0.9 pJ over 2.5 pJ with full-swing bitlines, and stays on
+   the pending list with its best figure.
+   Three levers lie outside what was built, each estimated from the bench's charges. An
+   equalise-first write that shares charge between BL and BLB after a write and precharges only
+   before a read would lift the high bitline from half the supply, about 0.5 pJ on the bitlines and
+   0.14 pJ of PRE_N_COL that no longer toggles between writes, less about 0.07 pJ for a separate
+   equaliser control; it needs a redrawn precharge, a look-ahead on WE in the sequencer and a write
+   that starts from half-supply bitlines. A write that stops the pull-down at about 30% of VDD
+   would save about 0.3 pJ but needs a self-timed stop in every column and a write margin that
+   holds at sf and -40 C. Bitline drains shared between mirrored cells would take about 8 fF off
+   each bitline (about 0.18 pJ), but the cell's bitline drains sit mid-cell, so it needs a new
+   cell. Even the first and last together leave the write near 2.6 pJ.
 
 Shared WE footer in the write driver
    Each bitline's pull-down was a 2u device on WE stacked on a 2u data device, so WE_COL carried
