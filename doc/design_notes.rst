@@ -517,7 +517,7 @@ Floor of the present structure
    capacitance or less swing moves it. The decoder and column controls take about 1.1 pJ, of which
    the four lines that toggle in every write across the sixteen columns (CLK_COL, WE_COL,
    PRE_N_COL and the selected write word line) take 0.23 pJ in their 40 fF wire estimates alone,
-   their gates about 0.35 pJ more, and the two predecode lines that rise in every write about
+   their gates about 0.3 pJ more (from their widths), and the two predecode lines that rise in every write about
    0.10 pJ. The write drivers take about 0.76 pJ: the DIN hold delay (six inverters in every bit),
    the latch's clocking on CLK_COL in every column, its data nodes and the keepers' charge, each
    held by the write's hold margin or its order. The sequencer, at 0.34 pJ, is within its 0.35 pJ
