@@ -514,15 +514,15 @@ Floor of the present structure
    The bench's breakdown on the four-row pattern at tt (attempt 9) shows where the rest goes. The
    precharge restores one full-swing bitline in every column, 16 times 54.8 fC at 1.2 V, 1.05 pJ,
    and the cells with their bitline metal are 39.3 fC of each 54.8 fC, so only less bitline
-   capacitance or less swing moves it. The decoder and column controls take about 1.1 pJ, of which
-   the four lines that toggle in every write across the sixteen columns (CLK_COL, WE_COL,
+   capacitance or less swing moves it. The decoder and column controls take about 1.1 pJ, of
+   which the four lines that toggle in every write across the sixteen columns (CLK_COL, WE_COL,
    PRE_N_COL and the selected write word line) take 0.23 pJ in their 40 fF wire estimates alone,
-   their gates about 0.3 pJ more (from their widths), and the two predecode lines that rise in every write about
-   0.10 pJ. The write drivers take about 0.76 pJ: the DIN hold delay (six inverters in every bit),
-   the latch's clocking on CLK_COL in every column, its data nodes and the keepers' charge, each
-   held by the write's hold margin or its order. The sequencer, at 0.34 pJ, is within its 0.35 pJ
-   budget. The row therefore stays about 0.9 pJ over 2.5 pJ with full-swing bitlines, and stays on
-   the pending list with its best figure.
+   their gates about 0.3 pJ more (from their widths), and the two predecode lines that rise in
+   every write about 0.10 pJ. The write drivers take about 0.76 pJ: the DIN hold delay (six
+   inverters in every bit), the latch's clocking on CLK_COL in every column, its data nodes and
+   the keepers' charge, each held by the write's hold margin or its order. The sequencer, at 0.34
+   pJ, is within its 0.35 pJ budget. The row therefore stays about 0.9 pJ over 2.5 pJ with
+   full-swing bitlines, and stays on the pending list with its best figure.
    Three levers lie outside what was built, each estimated from the bench's charges. An
    equalise-first write that shares charge between BL and BLB after a write and precharges only
    before a read would lift the high bitline from half the supply, about 0.5 pJ on the bitlines and
