@@ -39,6 +39,21 @@ The drawn core is one column: sixteen cells, precharge, write driver and sense a
 
 Every whole-macro bench feeds VDD through 0.5 ohm and 1 nH, the package of a bond-wired die, with no decoupling outside the macro, because the SoC grid that the macro sits on is not known and may give it none. The macro's own 10 pF of decoupling is part of its design and area. The supply ramps from 0 V over 4 ns with RST_N low, so every run starts from the reset state, and each cell gets a 50 mV charge on one storage node to set its power-up state, because corner runs carry no mismatch to break the symmetry. Every pin is driven through 200 ohm with 0.1 ns edges, inputs move 0.3 ns after the rising edge, and every output drives 10 fF and a kit inverter.
 
+## Area
+
+The drawn parts of the macro and their sizes, read from the GDS that `make layout` builds, beside a register file that a user could pick instead: 16 words of `sg13g2_dlhq_1` latches with flopped address and data and an a22oi/nand4 read multiplexer, synthesised by Yosys on the typical Liberty (the figures of the review of the macro as landed, design review).
+
+| part | size | area (um2) |
+|---|---|---|
+| column array, sixteen drawn columns | 206.1 um by 91.1 um | 18,780 |
+| word-line drivers, sixteen drawn rows | 11.06 um by 5.97 um each | 1,060 |
+| sequencer | kit cells from synthesis, placed in a 65 um square core by the stock flow | 590 of cells |
+| row decoder, delay line, header, DIN delay | not drawn | |
+| decoupling | 10 pF of MIM, four 41 um squares over the circuits | (6,720 of MIM) |
+| register file of kit latches | cells from synthesis | 11,609 of cells, about 16,600 placed at 70% |
+
+The drawn column array alone is larger than the placed register file, because the write driver (9.69 um) and the sense amplifier (9.80 um) set a column pitch of 12.88 um where the cell needs 3.42 um. A leaf redrawn from now on is drawn at most two cell pitches (6.84 um) wide. A write driver drawn that way (design notes, "Shared WE footer in the write driver") made the column 10.0 um wide but was not kept, and the sense amplifier still sets 9.80 um.
+
 ## Results
 
 The figures below come from run C7: `.ci/run` on a clean clone of commit 94a2dee with an empty HOME on 8 cores (SIGNOFF PASS for the column, SIGNOFF OPEN for the macro with 18 of 19 rows met and write_energy on the pending list; 2 of 2 planted faults caught in each configuration). Runs C8 to C13, on later commits with the same circuits and stimulus, printed the same figures and verdicts. "Extracted column" means the drawn cell, precharge, write driver, sense amplifier and word-line driver from their extracted layouts, with the rest of the macro on its schematic with estimated wire loads and the sequencer as kit cells on transistors (in the march, in d_cosim with each corner's Liberty timing). The column configuration (signoff/column.toml) passes on its own: zero DRC errors, an LVS match for every drawn leaf and the column, and the write row on the extracted column at every corner.
