@@ -13,7 +13,7 @@ XMreplica_read3 ramp VDD replica_foot3 VSS sg13_lv_nmos w=0.5u l=0.13u as=0.145p
 XMreplica_foot3 replica_foot3 START VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
 
 * fixed ramp load, puts code 0 just short of a 50 mV split at ss
-XMramp_load VSS ramp VSS VSS sg13_lv_nmos w=5.4u l=0.5u ng=2 as=0.783p ad=0.783p ps=6.18u pd=6.18u
+XMramp_load VSS ramp VSS VSS sg13_lv_nmos w=5.7u l=0.5u ng=2 as=0.8265p ad=0.8265p ps=6.48u pd=6.48u
 
 * trim loads, binary-weighted unit of 2u by 0.5u behind pmos switches, a set bit adds its load
 XMtrim_inv0_p trim_bar0 TRIM0 VDDP VDD sg13_lv_pmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u

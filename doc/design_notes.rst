@@ -41,6 +41,16 @@ SAE ahead of the split on the drawn column
    code 0 at 43 mV at ss and code 3 at 159 mV or more at every corner. A first 7 um load overshot to
    91 mV at ss, because the switched trim loads count for less than a load on the ramp itself.
 
+Split after trim with the clock-gated sequencer
+   With the clock-gated sequencer the split at the trimmed code fell at four corners and rose at
+   one (trim bench on commit 6673706: 64.6, 64.6, 102.4, 62.0 and 53.5 mV at tt, ss, ff, sf and fs,
+   against 67, 61, 111, 65 and 56 mV in run C7), so the margins over 50 mV were no longer those
+   of the design as landed. The cause was not isolated; the pulses now rise one AND gate after CLK,
+   and the predecoder has settled before the edge. The fixed ramp load went from 5.4 um to 5.7 um
+   wide, which gave 72.5, 71.7, 112.0, 71.1 and 62.0 mV, with code 0 still at 45.7 mV at ss and
+   code 3 at 139 mV or more everywhere, and read access at ss 1.79 ns. Loads of 5.5 and 5.6 um
+   left ff at 106.8 and 110.3 mV.
+
 Write data latched a cycle early at ss
    In whole-macro runs at ss every write stored the next cycle's word. CLK_COL reached the column
    310 ps after CLK through a minimum inverter and a 2 um line driver into about 70 fF, and the
