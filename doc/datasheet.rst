@@ -121,12 +121,12 @@ wake-up.
 .. image:: wakeup_tt.png
    :width: 60%
 
-The wake-up at tt: run C7, wakeup bench, extracted column (``make plots``).
+The wake-up at tt: run C16, wakeup bench, extracted column (``make plots``).
 
 Timing
 ------
 
-Every figure below names the run that made it and its view. Run C7 is the CI run recorded in the
+Every figure below names the run that made it and its view. Run C16 is the CI run recorded in the
 README. "Extracted column" means the drawn cell, precharge, write driver, sense amplifier and
 word-line driver from their extracted layouts with the rest of the macro on its schematic and
 estimated wire loads, and the sequencer on the kit's cells. The flow figures come from OpenSTA on
@@ -164,10 +164,10 @@ the routed sequencer (``make flow``), each corner alone with its own parasitics,
    * - DIN[15:0]
      - 9.7
      - 0.3
-     - run C7, extracted column; every bench moves DIN 0.3 ns after the previous edge, so no
+     - run C16, extracted column; every bench moves DIN 0.3 ns after the previous edge, so no
        shorter setup was characterised
 
-.. list-table:: Access timing (run C7, extracted column)
+.. list-table:: Access timing (run C16, extracted column)
    :header-rows: 1
 
    * - Figure
@@ -178,18 +178,18 @@ the routed sequencer (``make flow``), each corner alone with its own parasitics,
      - fs
      - Limit
    * - read access at the trimmed code, CLK to the last DOUT bit (ns)
-     - 1.37
-     - 2.14
-     - 0.91
-     - 1.74
-     - 1.76
+     - 1.13
+     - 1.79
+     - 0.75
+     - 1.43
+     - 1.44
      - at most 4.0
    * - read access at code 3 (ns)
-     - 1.38
-     - 2.18
-     - 0.92
-     - 1.76
-     - 1.77
+     - 1.17
+     - 1.84
+     - 0.79
+     - 1.49
+     - 1.48
      -
    * - write, WWL to 90% of VDD on the cell node (ns)
      - 0.23
@@ -199,18 +199,19 @@ the routed sequencer (``make flow``), each corner alone with its own parasitics,
      - 0.29
      - at most 2.0
    * - wake-up, trickle header open to the first correct read (ns)
-     - 21.0
-     - 21.6
      - 20.6
-     - 21.2
-     - 21.3
+     - 20.9
+     - 20.4
+     - 20.7
+     - 20.8
      - at most 25
 
 The corners are tt (1.2 V, 27 C), ss (1.08 V, 85 C, worst passives), ff (1.32 V, -40 C, best
 passives), sf (1.08 V, -40 C) and fs (1.08 V, 85 C). Read access is measured with each DOUT
-driving 10 fF and a kit inverter. The wake-up takes two clock periods plus one read access, so the
-25 ns limit holds for clock periods up to 11.4 ns (88 MHz and faster) at the slow corner. At a
-slower clock the wake-up is two periods plus 2.2 ns.
+driving 10 fF and a kit inverter. The wake-up takes two clock periods plus one read access, less
+the delay from the edge to sleep falling, so at the slow corner it is two periods plus 0.94 ns
+(20.94 ns at a 10 ns period). The 25 ns limit therefore holds for clock
+periods up to 12.0 ns (83 MHz and faster).
 
 Power
 -----
@@ -313,11 +314,11 @@ Trim
 ----
 
 TRIM[2:0] is static and may change only while the macro is idle. Each code step lengthens the
-delay from the decoder's enable to SAE by 4.3 to 6.8% (27 to 30 ps at ss; trim bench, run C7,
+delay from the decoder's enable to SAE by 4.4 to 7.1% (27 to 31 ps at ss; trim bench, run C16,
 extracted column). On the tester, take the lowest code that reads the pattern at 1.08 V, plus one. In simulation the trimmed code is the
 lowest code whose split at SAE reaches 50 mV, four times the offset sigma limit.
 
-.. list-table:: Trimmed code in simulation (run C7, extracted column)
+.. list-table:: Trimmed code in simulation (run C16, extracted column)
    :header-rows: 1
 
    * - Corner
@@ -333,11 +334,17 @@ lowest code whose split at SAE reaches 50 mV, four times the offset sigma limit.
      - 0
      - 0
    * - split at code 0 (mV)
-     - 67
-     - 38.6
-     - 111
-     - 65
-     - 56
+     - 72
+     - 45.7
+     - 112
+     - 71
+     - 62
+   * - split at the trimmed code (mV)
+     - 72
+     - 72
+     - 112
+     - 71
+     - 62
 
 The read model (model/, ``make model``) predicts read access and the read-failure probability at
 every code and corner from block simulations: the cell's read current against the word-line
