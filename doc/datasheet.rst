@@ -355,8 +355,13 @@ resolution at the predicted split and the output stage. The split is the cell cu
 line's level, integrated from the word line's read threshold (or the precharge release, if later)
 to SAE, over the bitline capacitance. A column fails with probability Q((split - |mean offset|) /
 sigma), and a word with 1 - (1 - p)^16. The offset sigma is computed from each device group's
-offset sensitivity to a threshold shift and the kit's matching coefficients. The model bench
-compares the predicted access with a whole-macro read at codes 3 and 7 at every corner.
+offset sensitivity to a threshold shift and the kit's matching coefficients, and sigma adds to it
+in quadrature the amplifier's input-referred noise. The noise is an estimate, because ngspice has
+no periodic noise analysis: .noise of the extracted amplifier held at its sampling-phase bias
+(SAE high, inner nodes a threshold below VDDP, outputs at VDDP), integrated up to 2 GHz, the band
+of a 0.25 ns sampling window. It gives 0.21, 0.29, 0.16, 0.19 and 0.27 mV at tt, ss, ff, sf and
+fs, against about 8 mV of offset. The model bench compares the predicted access with a
+whole-macro read at codes 3 and 7 at every corner.
 
 .. list-table:: Model against transistors on read access (run C7, model bench)
    :header-rows: 1
@@ -377,8 +382,8 @@ compares the predicted access with a whole-macro read at codes 3 and 7 at every 
      - at most 15
 
 .. list-table:: Read-failure probability of a word, from the model (parameters from the model bench
-   at each corner, ``make model-runs`` on commit 3a13ace; model/table.py --gather on the model
-   bench's runs in run C10 gives the same parameters)
+   at each corner on commit 2978a04, ``signoff sim`` of the model bench at every corner and
+   ``make model-parameters``; the offset sigma and the amplifier's noise estimate add in quadrature)
    :header-rows: 1
 
    * - Code
@@ -388,17 +393,17 @@ compares the predicted access with a whole-macro read at codes 3 and 7 at every 
      - sf
      - fs
    * - 0
-     - 5e-10
-     - 2e-4
-     - 1e-18
-     - 3e-6
-     - 4e-11
+     - 7e-13
+     - 2e-6
+     - 1e-25
+     - 3e-9
+     - 4e-14
    * - 1
-     - 3e-30
-     - 5e-14
-     - 9e-53
-     - 2e-22
-     - 4e-26
+     - 1e-37
+     - 2e-18
+     - 2e-64
+     - 4e-30
+     - 1e-32
    * - 3
      - below 1e-60
      - below 1e-60
