@@ -56,56 +56,58 @@ The drawn column array alone is larger than the placed register file, because th
 
 ## Results
 
-The figures below come from run C7: `.ci/run` on a clean clone of commit 94a2dee with an empty HOME on 8 cores (SIGNOFF PASS for the column, SIGNOFF OPEN for the macro with 18 of 19 rows met and write_energy on the pending list; 2 of 2 planted faults caught in each configuration). Runs C8 to C13, on later commits with the same circuits and stimulus, printed the same figures and verdicts. "Extracted column" means the drawn cell, precharge, write driver, sense amplifier and word-line driver from their extracted layouts, with the rest of the macro on its schematic with estimated wire loads and the sequencer as kit cells on transistors (in the march, in d_cosim with each corner's Liberty timing). The column configuration (signoff/column.toml) passes on its own: zero DRC errors, an LVS match for every drawn leaf and the column, and the write row on the extracted column at every corner.
+The figures below come from run C16: `.ci/run` on a clean clone of commit c8612a3 with an empty HOME on 8 cores (SIGNOFF PASS for the column, SIGNOFF OPEN for the macro with 18 of 19 rows met and write_energy on the pending list; 2 of 2 planted faults caught in each configuration). "Extracted column" means the drawn cell, precharge, write driver, sense amplifier and word-line driver from their extracted layouts, with the rest of the macro on its schematic with estimated wire loads and the sequencer as kit cells on transistors (in the march, in d_cosim with each corner's Liberty timing). The column configuration (signoff/column.toml) passes on its own: zero DRC errors, an LVS match for every drawn leaf and the column, and the write row on the extracted column at every corner.
 
 | Row | tt | ss | ff | sf | fs | Limit | View |
 |---|---|---|---|---|---|---|---|
 | march words written and read back (words) | 48 | 48 | 48 | 48 | 48 | at least 48 | whole macro, extracted column, sequencer in d_cosim |
 | words read back after power-down and wake-up (words) | 16 | 16 | 16 | 16 | 16 | at least 16 | whole macro, extracted column |
-| read access at the trimmed code (ns) | 1.37 | 2.14 | 0.91 | 1.74 | 1.76 | at most 4.0 | extracted column |
+| read access at the trimmed code (ns) | 1.13 | 1.79 | 0.75 | 1.43 | 1.44 | at most 4.0 | extracted column |
 | write, WWL to 90% of VDD on the cell node (ns) | 0.23 | 0.39 | 0.16 | 0.31 | 0.29 | at most 2.0 | extracted column |
-| read SNM, mean minus 3 sigma of 20 samples (mV) | 451 | 423 | 475 | 432 | 379 | at least 150 | extracted cell |
-| write margin, mean minus 3 sigma of 20 samples (mV) | 425 | 401 | 456 | 350 | 391 | at least 150 | extracted cell |
+| read SNM, mean minus 3 sigma of 20 samples (mV) | 503 | 469 | 528 | 474 | 438 | at least 150 | extracted cell |
+| write margin, mean minus 3 sigma of 20 samples (mV) | 495 | 466 | 531 | 456 | 459 | at least 150 | extracted cell |
 | sense amplifier offset sigma, 20 samples (mV) | 7.3 | 7.1 | 7.6 | 6.2 | 7.7 | at most 12.5 | extracted amplifier |
-| bitline split at SAE after trim (mV) | 67 | 61 | 111 | 65 | 56 | at least 50 | extracted column |
-| wake-up, header release to the first correct read (ns) | 21.0 | 21.6 | 20.6 | 21.2 | 21.3 | at most 25 | extracted column |
-| write energy at 1.2 V, 27 C, 100 MHz (pJ) | 3.47 |  |  |  |  | at most 2.5, not met | extracted column |
-| model against transistors on read access (%) | 1.97 | 2.01 | 1.32 | 1.67 | 2.19 | at most 15 | model and extracted column |
+| bitline split at SAE after trim (mV) | 72 | 72 | 112 | 71 | 62 | at least 50 | extracted column |
+| wake-up, header release to the first correct read (ns) | 20.6 | 20.9 | 20.4 | 20.7 | 20.8 | at most 25 | extracted column |
+| write energy at 1.2 V, 27 C, 100 MHz, larger of two patterns (pJ) | 3.39 |  |  |  |  | at most 2.5, not met | extracted column |
+| model against transistors on read access (%) | 0.88 | 1.11 | 0.19 | 0.89 | 1.40 | at most 15 | model and extracted column |
 | trimmed code | 0 | 1 | 0 | 0 | 0 |  | extracted column |
-| read access at code 3 (ns) | 1.38 | 2.18 | 0.92 | 1.76 | 1.77 |  | extracted column |
-| bitline split at code 3 (mV) | 182 | 126 | 252 | 185 | 148 |  | extracted column |
-| power-down current, tt 27 C and ff 85 C (nA) | 31.8 | | 1921 | | | at most 300 and 2000 (stretch) | extracted column |
+| read access at code 3 (ns) | 1.17 | 1.84 | 0.79 | 1.49 | 1.48 |  | extracted column |
+| bitline split at code 3 (mV) | 188 | 139 | 273 | 192 | 159 |  | extracted column |
+| power-down current, tt 27 C and ff 85 C (nA) | 29.1 | | 1771 | | | at most 300 and 2000 (stretch) | extracted column |
 | sequencer bench and reset test (errors) | 0 and 0 | | | | | 0 | RTL and mapped netlist in Icarus |
-| sequencer flow: route violations; setup and hold slack at slow and fast (ns) | 0; 0.446 and 0.207 slow, 0.951 and 0.118 fast | | | | | 0; at least 0 | routed sequencer, OpenSTA with parasitics, 5% derate |
+| sequencer flow: route violations; setup and hold slack at slow and fast (ns) | 0; 0.597 and 0.172 slow, 1.009 and 0.099 fast | | | | | 0; at least 0 | routed sequencer, OpenSTA with parasitics, 5% derate |
 
 For the stretch rows (power-down current, access and split at code 3, trimmed code) signoff's own notes say "measured on the schematic" or "met on the schematic", although the trim and leakage runs simulate the same extracted leaves as the binding rows: the cells file of each of those runs in build/signoff/ebepacketsram/spec names the five drawn leaves as "extracted by Magic" (read in run C10). The View column gives what was simulated.
 
-The write energy is the one binding row not met. It is listed in signoff/pending as out of reach, with its breakdown and the eight attempts recorded in the design notes. Read access at ss is 2.14 ns against the 4.0 ns limit. The specification's crossings, run outside CI by `make crossings`, are recorded in the design notes.
+The write energy is the one binding row not met. The energy bench writes two patterns and the row takes the larger: rows 3, 12, 5 and 10 in turn, each write storing the inverse of what its row holds, 3.39 pJ, and one row written four times, 3.18 pJ. Against the design as landed at commit 709c60b (3.80 and 3.47 pJ on the same bench), the clock-gated sequencer took 0.39 pJ off, and the rest lies in the full-swing bitlines, the column controls and the write drivers, as the design notes work out ("Floor of the present structure"). The row is listed in signoff/pending as out of reach with its attempts. Read energy fell from 5.60 to 5.16 pJ. The wake-up's inrush, the header's own current from sleep falling to the edge that serves the first access at 100 MHz, is 1.07 to 1.76 mA across the corners, within the header's 3 mA budget, and the first read's supply peak is 2.0 to 5.3 mA. The figures of the read energy, the inrush and the block breakdown are in the datasheet.
+
+The read SNM and write margin rows read 40 to 80 mV higher than in run C7 (451 mV at tt then), although neither the cell, its layout nor the cell_margins bench changed in the work since; the offset sigma over the same seeds is unchanged to 0.1 mV. The cause has not been looked into. The specification's crossings, run outside CI by `make crossings` on commit c7afaf9, are recorded in the design notes; they were not run again after the sequencer and the delay line changed.
 
 ## CPU time
 
-CI's budget is 300 CPU-minutes and 60 minutes on 8 cores. Run C13, on a clean clone of commit ac124cd with an empty HOME, took 49 minutes on 8 cores and 358.1 CPU-minutes. The table gives each bench's CPU time in that run (`python3 scripts/cpu_table.py build/signoff/ebepacketsram`): user plus system time of each ngspice process, which the march and model benches take from the kernel as each process ends and each deck copies from /proc at its end:
+CI's budget is 300 CPU-minutes and 60 minutes on 8 cores. Run C16, on a clean clone of commit c8612a3 with an empty HOME, took 40 minutes on 8 cores and 285.9 CPU-minutes, both printed by `.ci/run` at its end. The table gives each bench's CPU time in that run (`python3 scripts/cpu_table.py build/signoff/ebepacketsram`): user plus system time of each ngspice process, which the march and model benches take from the kernel as each process ends and each deck copies from /proc at its end:
 
 | bench | runs | CPU-min | largest run (CPU-min) |
 |---|---|---|---|
-| cell_margins | 100 | 0.9 | 0.0 (ff_sample_8) |
-| energy | 1 | 7.4 | 7.4 (tt) |
+| cell_margins | 100 | 0.7 | 0.0 (ff_sample_14) |
+| energy | 1 | 7.5 | 7.5 (tt) |
 | flow | 1 | not reported by tt | |
-| leakage | 2 | 6.2 | 3.2 (ff_temp_85) |
+| leakage | 2 | 5.3 | 2.7 (tt) |
 | logic | 1 | not reported by tt | |
-| march | 5 | 219.3 | 47.5 (ff) |
-| model | 5 | 22.6 | 4.8 (ff) |
-| sense_offset | 100 | 17.0 | 0.2 (tt_sample_20) |
-| trim | 5 | 36.3 | 8.0 (ff) |
-| wakeup | 5 | 19.2 | 4.2 (ff) |
-| write | 5 | 2.8 | 0.6 (fs) |
-| all reported | | 331.7 | |
+| march | 5 | 172.0 | 38.1 (ff) |
+| model | 5 | 18.3 | 3.9 (ff) |
+| sense_offset | 100 | 12.6 | 0.2 (tt_sample_14) |
+| trim | 5 | 27.9 | 6.1 (ff) |
+| wakeup | 5 | 14.6 | 3.2 (sf) |
+| write | 5 | 2.4 | 0.5 (tt) |
+| all reported | | 261.4 | |
 
-The flow and the logic bench print no CPU figure of their own; the flow took 0.9 CPU-minutes (user plus system of `time make -f flow/flow.mk flow` in a clean environment on commit fa0bfc6, whose flow and sequencer are those of run C13). The other 26.4 of the 358.1 CPU-minutes are the planted faults, whose benches run again on patched copies, the flow, the logic bench, the installation, the tests, the layout and the column configuration.
+The flow and the logic bench print no CPU figure of their own. The other 24.5 of the 285.9 CPU-minutes are the planted faults, whose benches run again on patched copies, the flow, the logic bench, the installation, the tests, the layout and the column configuration.
 
-The runs before C13 gave the same figures: C7 on commit 94a2dee in 51 minutes and 378.2 CPU-minutes, C8 on 9c6f63f in 55 and 404.1, C9 on 5d301a6 in 51 and 378.6, C10 on 7a4ff6e in 57 and 422.3, C11 on 604db7d in 58 and 432.3, and C12 on 158758f in 52 and 390.6. Up to C11 their tables gave the deck benches in ngspice's own analysis time, which is elapsed time (design notes): the trim bench showed 75.9 minutes that way in run C11 against 40.5 CPU-minutes in run C12 and 36.3 in run C13. The march's CPU time, always taken from the kernel, was 229.7 in run C7, 255.9 in C10, 270.9 in C11, 241.6 in C12 and 219.3 in C13, so identical runs on this machine vary by up to 24% in the march and 21% in the whole. All seven runs are within the 60 minutes but over the 300 CPU-minutes, and the pending list says so, as it does for the march's aim of 40 CPU-minutes at its slowest corner. The model bench's budget of 5 CPU-minutes a corner was met in runs C12 and C13 (4.8 at ff in both, 4.2 to 4.8 a corner in C13) and missed in runs C7, C10, C11 and C14 (5.3, 5.6, 5.2 and 5.8 at ff) on the same model decks, so it stays on the pending list. Run C14, on commit cb007ab with the same figures, took 58 minutes and 425.3 CPU-minutes.
+In run C16 the march takes 34.3 CPU-minutes at tt, 31.7 at ss, 38.2 at ff, 35.3 at sf and 32.6 at fs, each corner as two parts side by side (checkerboard and its inverse, 685 ns; walking ones with power-down, 415 ns), so it meets its aim of 40 at its slowest corner, and the model bench takes 3.9 at its slowest corner against its 5. It runs the whole array and all sixteen columns on transistors, about 4,100 devices, at the rated 100 MHz clock; the solver options and the step limit that carry every corner through are recorded in the design notes.
 
-In run C13 the march takes 44.1 CPU-minutes at tt, 40.6 at ss, 47.5 at ff, 45.0 at sf and 42.2 at fs, each corner as two parts side by side (checkerboard and its inverse, 685 ns; walking ones with power-down, 415 ns). It runs the whole array and all sixteen columns on transistors, about 4,100 devices, at the rated 100 MHz clock. At tt the checkerboard part takes 13,244 time steps in run C13, as in C7, four fifths of them below the 0.1 ns step limit, so a longer limit would save at most a tenth; the solver options and the step limit that carry every corner through are recorded in the design notes, with the element-count levers measured in scratch runs on a slice of the march from run C11's folder (8.8% less CPU for the sense amplifiers' fingers merged and a two-inverter DIN delay together).
+A CPU figure moves by up to a third between identical runs on this machine. Runs C7 to C14, on earlier commits with the flip-flop sequencer, took 358 to 432 CPU-minutes and 49 to 58 minutes (the march 219 to 271 of them, 40.6 to 59 a corner), and the review of the macro as landed (design review) measured 301.2 on commit 709c60b. Run C16 is the first to meet the budget, by 14 CPU-minutes, which is inside that spread, so a later run on the same commit may miss it.
 
 ## Building and testing
 
