@@ -216,42 +216,104 @@ periods up to 12.0 ns (83 MHz and faster).
 Power
 -----
 
-.. list-table:: Supply energy and current (run C7, extracted column)
+.. list-table:: Supply energy and current (run C16, extracted column)
    :header-rows: 1
 
    * - Figure
      - Value
      - Condition
      - Limit
-   * - write energy
-     - 3.47 pJ
-     - tt, 100 MHz, every bit toggling
+   * - write energy, packet pattern
+     - 3.39 pJ
+     - tt, 100 MHz, rows 3, 12, 5 and 10 in turn, each write storing the inverse of its row
+     - at most 2.5, not met
+   * - write energy, one row
+     - 3.18 pJ
+     - tt, 100 MHz, one row written four times, every bit toggling
      - at most 2.5, not met
    * - read energy
-     - 5.57 pJ
-     - tt, 100 MHz, every DOUT bit toggling
+     - 5.16 pJ
+     - tt, 100 MHz, two rows read in turn, every DOUT bit toggling
+     -
+   * - inrush at wake-up
+     - 1.42 mA (tt), 1.66 mA (ss), 1.76 mA (ff)
+     - the header's own current from sleep falling to the edge that serves the first access, 100 MHz
+     - at most 3 mA (header budget)
+   * - supply peak of the first read after wake-up
+     - 3.46 mA (tt), 2.01 mA (ss), 5.33 mA (ff)
+     - pin current from the edge that serves the first access to the next edge
      -
    * - power-down current
-     - 32 nA
+     - 29 nA
      - tt, 27 C, VDDP settled
      - at most 300 (stretch)
    * - power-down current
-     - 1921 nA
+     - 1771 nA
      - ff, 85 C
      - at most 2000 (stretch)
 
-The write energy misses the specification's 2.5 pJ. Its breakdown from the energy bench gives
-precharge 1.07 pJ, decoder and word lines 0.94 pJ, write drivers with their latches and the DIN
-delay 0.75 pJ, sequencer 0.59 pJ and cells 0.08 pJ. The design notes record the attempts to cut
-it. A read costs more than a write, because the read word line stays high for the whole high
-phase and the sense amplifiers, output latches and DOUT loads switch on every bit: sense
-amplifiers and outputs 2.17 pJ, precharge 0.81 pJ, decoder and word lines 0.75 pJ, sequencer
-0.68 pJ, write drivers and latches 0.60 pJ and the delay line 0.54 pJ.
+The energy bench meters each block's supply pins, so every write and read figure splits by block.
+The budget is that of the write-energy work, 2.37 pJ in all.
+
+.. list-table:: Energy by block at tt (run C16, energy bench, pJ)
+   :header-rows: 1
+
+   * - Block
+     - write, packet pattern
+     - write, one row
+     - write budget
+     - read
+   * - precharge (bitline restore)
+     - 1.06
+     - 1.06
+     - 0.82
+     - 0.81
+   * - decoder, word lines and column controls
+     - 1.12
+     - 0.98
+     - 0.70
+     - 0.74
+   * - write drivers, data latches and DIN delay
+     - 0.76
+     - 0.76
+     - 0.40
+     - 0.59
+   * - sequencer
+     - 0.34
+     - 0.27
+     - 0.35
+     - 0.31
+   * - sense amplifiers and outputs
+     - 0.01
+     - 0.01
+     -
+     - 2.16
+   * - delay line
+     - 0.00
+     - 0.00
+     -
+     - 0.54
+   * - cells, decoupling, header
+     - 0.11
+     - 0.10
+     - 0.10
+     - 0.01
+   * - total
+     - 3.39
+     - 3.18
+     - 2.37
+     - 5.16
+
+The write energy misses the specification's 2.5 pJ. The precharge restores one full-swing bitline
+in every column, and the column controls cross all sixteen columns in every write, so the present
+structure cannot go much below 3.3 pJ. The design notes record each attempt and the levers left. A
+read costs more than a write, because the read word line stays high for the whole high phase and
+the sense amplifiers, output latches and DOUT loads switch on every bit.
 
 Margins
 -------
 
-.. list-table:: Margins (run C7)
+.. list-table:: Margins (run C16)
    :header-rows: 1
 
    * - Figure
@@ -262,18 +324,18 @@ Margins
      - fs
      - Limit
    * - read SNM, mean minus 3 sigma of 20 samples, extracted cell (mV)
-     - 451
-     - 423
-     - 475
-     - 432
-     - 379
+     - 503
+     - 469
+     - 528
+     - 474
+     - 438
      - at least 150
    * - write margin, mean minus 3 sigma of 20 samples, extracted cell (mV)
-     - 425
-     - 401
+     - 495
+     - 466
+     - 531
      - 456
-     - 350
-     - 391
+     - 459
      - at least 150
    * - sense amplifier offset sigma, 20 samples, extracted amplifier (mV)
      - 7.3
@@ -283,18 +345,18 @@ Margins
      - 7.7
      - at most 12.5
    * - bitline split at SAE, trimmed code, extracted column (mV)
-     - 67
-     - 61
-     - 111
-     - 65
-     - 56
+     - 72
+     - 72
+     - 112
+     - 71
+     - 62
      - at least 50
    * - bitline split at SAE, code 3, extracted column (mV)
-     - 182
-     - 126
-     - 252
-     - 184
-     - 148
+     - 188
+     - 139
+     - 273
+     - 192
+     - 159
      -
 
 Read SNM comes from the butterfly curve with RWL high, WWL low and the bitlines precharged, and the
@@ -307,7 +369,7 @@ the other, so a read that goes the wrong way gives a negative split.
 .. image:: write_curves_tt.png
    :width: 45%
 
-The butterfly and write-mode curves of the first mismatch sample at tt: run C7, cell_margins bench,
+The butterfly and write-mode curves of the first mismatch sample at tt: run C16, cell_margins bench,
 extracted cell (``make plots``).
 
 Trim
@@ -363,7 +425,7 @@ of a 0.25 ns sampling window. It gives 0.21, 0.29, 0.16, 0.19 and 0.27 mV at tt,
 fs, against about 8 mV of offset. The model bench compares the predicted access with a
 whole-macro read at codes 3 and 7 at every corner.
 
-.. list-table:: Model against transistors on read access (run C7, model bench)
+.. list-table:: Model against transistors on read access (run C16, model bench)
    :header-rows: 1
 
    * - Figure
@@ -374,11 +436,11 @@ whole-macro read at codes 3 and 7 at every corner.
      - fs
      - Limit
    * - worst access error, codes 3 and 7 (%)
-     - 1.97
-     - 2.01
-     - 1.32
-     - 1.67
-     - 2.19
+     - 0.88
+     - 1.11
+     - 0.19
+     - 0.89
+     - 1.40
      - at most 15
 
 .. list-table:: Read-failure probability of a word, from the model (parameters from the model bench
@@ -411,10 +473,10 @@ whole-macro read at codes 3 and 7 at every corner.
      - below 1e-60
      - below 1e-60
 
-Against the trim bench of run C7 (extracted column), the model's split runs 4 to 10% above the
-transistors' at code 7. At code 0 it is 28% below them at ff and 35% below at sf, where its
-failure probability is on the safe side, and 11% above them at fs, where it is optimistic. The
-design notes give the comparison at every code from the model bench's own runs.
+Against the trim bench of run C16 (extracted column), the model's split runs 3 to 11% above the
+transistors' at code 7. At code 0 it is 17% below them at ff and 29% below at sf, where its
+failure probability is on the safe side, equal at ss, and 13% above them at fs, where it is
+optimistic. The design notes give the comparison at every code from the model bench's own runs.
 
 .. image:: read_failure.png
    :width: 50%
@@ -423,4 +485,4 @@ design notes give the comparison at every code from the model bench's own runs.
    :width: 90%
 
 The read-failure probability comes from the model alone. The split and access against code are
-the model's lines over the points of the trim bench in run C7, extracted column (``make plots``).
+the model's lines over the points of the trim bench in run C16, extracted column (``make plots``).
