@@ -25,7 +25,8 @@ Plan review
      - serious
      - The read and write enables pass through a copy of the predecode path (buffer pair, NAND2
        and line driver) and reach the row gates after the select lines.
-     - trim reads row 6 after row 5 with inverse data at every corner; the march reads rows in order.
+     - trim reads row 6 after row 5 with inverse data at every corner; the march reads rows
+       in order.
      - passes: trim and the march at every corner
    * - 2
      - Write energy came to 2.7 to 2.9 pJ with 29 sequencer flip-flops and a replica bias that ran
@@ -253,7 +254,7 @@ of the write-energy work", whose numbers 17 to 27 are rows 20 to 30 here.
      - None of these is a write-energy lever, and none was built: the latch clock and the DIN
        path are as they were.
      - write at every corner moves DIN 0.3 ns after the edge; whole-macro benches.
-     - STATUS_20
+     - holds: the latch clock and DIN path are as before; the march reads 48 words at every corner
    * - 21
      - The budget's lines sat below their loads (WE_COL about 148 fF, PRE_N_COL 98 fF, CLK_COL
        62 fF, WWL 56 fF), so resizing drivers could not go below about 2.65 pJ.
@@ -261,7 +262,8 @@ of the write-energy work", whose numbers 17 to 27 are rows 20 to 30 here.
      - The budget was rebuilt net by net and a structural change was chosen and reviewed
        (rows 38 to 45) before it was built.
      - energy at tt, both patterns, with each block beside its budget.
-     - STATUS_21
+     - open: 3.39 pJ on the packet pattern, listed as out of reach with the floor worked out
+       in the design notes
    * - 22
      - Writing row 3 every time moves no predecode node, so a packet written to changing rows
        costs 0.10 to 0.22 pJ more than the bench showed.
@@ -269,7 +271,7 @@ of the write-energy work", whose numbers 17 to 27 are rows 20 to 30 here.
      - The energy bench has a second pattern that changes the row on every write, the row holds
        the larger, and the predecode lines carry a 13 fF wire estimate each.
      - energy at tt.
-     - STATUS_22
+     - in: 3.39 pJ on the packet pattern against 3.18 pJ on one row
    * - 23
      - The wake-up bench's supply peak (5.95 mA at ff) ran to the end of the run and included
        the first read, while the inrush grows with the clock rate, because the trickle phase lasts
@@ -279,7 +281,7 @@ of the write-energy work", whose numbers 17 to 27 are rows 20 to 30 here.
        serves the first access, at the rated 100 MHz, the datasheet's upper clock limit, and the
        read's pin current as a figure of its own.
      - wakeup at every corner, figures inrush_ma and read_peak_ma.
-     - STATUS_23
+     - in: inrush 1.07 to 1.76 mA over the corners, within 3 mA; first read's peak 2.0 to 5.3 mA
    * - 24
      - The kit's clock gates are dont_use in every Liberty and in the stock flow, the functional
        view drops them, and a positive-edge gate never clocks a falling-edge flip-flop whose
@@ -287,7 +289,8 @@ of the write-energy work", whose numbers 17 to 27 are rows 20 to 30 here.
      - moderate
      - Every clock gate is a kit latch and an AND gate, which the tools model.
      - logic bench and reset test on the new sequencer; flow.
-     - STATUS_24
+     - in: every gate a sg13g2_dllrq_1 latch and an and2; logic 0 failures, 0 unknown
+       outputs; flow 0 violations
    * - 25
      - The sequencer's 0.30 pJ budget was below the cost of its own flip-flops' clock pins
        (fourteen sg13g2_dfrbpq_1 clocked every cycle, about 0.48 pJ).
@@ -295,7 +298,7 @@ of the write-energy work", whose numbers 17 to 27 are rows 20 to 30 here.
      - The pulses come from clock-gate latches, the address from latches that open only when
        EN is high, and the toggle pairs are gone; the budget is about 0.45 pJ (row 41).
      - energy at tt, the sequencer's meter on both patterns; logic; flow.
-     - STATUS_25
+     - in: sequencer 0.34 pJ on the packet pattern, 0.27 pJ on one row (0.72 and 0.59 before)
    * - 26
      - The decoder and controls budget of 0.50 pJ was out of reach: CLK_COL, PRE_N_COL and
        WE_COL keep at least 177 fF.
@@ -303,7 +306,8 @@ of the write-energy work", whose numbers 17 to 27 are rows 20 to 30 here.
      - The column controls' stages are sized to their loads and WE_COL carries one shared
        footer a column.
      - energy at tt, the decoder's meter on both patterns.
-     - STATUS_26
+     - open: decoder and controls 1.12 pJ on the packet pattern; the shared footer and the
+       resized stages were not kept (design notes)
    * - 27
      - The precharge's 1.07 pJ is the bitline's full swing (54.8 fC a bitline from 0 V to 1.2 V,
        39.3 fC of it the cells and their metal), so a 0.75 pJ budget lay below the cells' own
@@ -312,7 +316,7 @@ of the write-energy work", whose numbers 17 to 27 are rows 20 to 30 here.
      - The precharge budget follows the charge that stays on the bitline; the analysis of the
        write-energy row gives the floor.
      - energy at tt, the precharge's meter.
-     - STATUS_27
+     - open: precharge 1.06 pJ against its 0.82 pJ budget
    * - 28
      - With the even and odd columns' periphery at opposite ends, every column control still runs
        about 206 um, so a pitch-matched periphery shortens only the word lines.
@@ -320,7 +324,7 @@ of the write-energy work", whose numbers 17 to 27 are rows 20 to 30 here.
      - The pitch-matched periphery is not counted as an energy lever; a leaf redrawn for this
        work is at most 6.84 um wide and the control wires keep their 40 fF estimate.
      - the column's sign-off; energy.
-     - STATUS_28
+     - holds: the column and its leaves as before; the column signs off (SIGNOFF PASS)
    * - 29
      - A clock-gate enable taken from EN, WE and PD hangs the wake-up: a host may hold EN and
        WE high through it, and gated power-state flip-flops would never clear.
@@ -328,7 +332,7 @@ of the write-energy work", whose numbers 17 to 27 are rows 20 to 30 here.
      - The power-state flip-flops take no enable from EN or WE; the logic bench wakes the
        macro with EN and WE held high.
      - logic bench and reset test.
-     - STATUS_29
+     - in: the logic bench wakes the macro with EN and WE held high and RDY rises; 0 failures
    * - 30
      - With two rows in turn, every DIN bit toggling means no cell flips, so that pattern was not
        the worst.
@@ -336,7 +340,7 @@ of the write-energy work", whose numbers 17 to 27 are rows 20 to 30 here.
      - The second pattern writes rows 3, 12, 5 and 10 in turn, each storing the inverse of what its
        row holds, so DIN toggles, the cells flip and two to four address bits change.
      - energy at tt.
-     - STATUS_30
+     - in: the energy bench's packet pattern
 
 Review of the macro as landed
 -----------------------------
@@ -363,7 +367,7 @@ user could pick. March C- and the power-down abuse read no bit wrong. The findin
      - moderate
      - One CI run at the end of a change records its figures; no run is repeated to re-record.
      - the README's CPU table from run C16.
-     - STATUS_31
+     - in: the README's CPU table from run C16 (285.9 CPU-minutes, 40 minutes)
    * - 32
      - Write energy 3.47 pJ against 2.5 pJ, with the precharge at 1.07, the decoder and
        controls at 0.94, the drivers with latches and DIN delay at 0.75 and the sequencer at
@@ -371,7 +375,7 @@ user could pick. March C- and the power-down abuse read no bit wrong. The findin
      - serious
      - The structure of rows 38 to 45.
      - energy at tt, both patterns.
-     - STATUS_32
+     - open: 3.39 pJ; precharge 1.06, decoder 1.12, drivers 0.76, sequencer 0.34 pJ
    * - 33
      - CLK_COL toggles in every cycle into sixteen latches through an 8 um / 4 um inverter,
        WE_COL carries sixteen columns of 4 um of stacked gate, PRE_N passes a four-stage copy of
@@ -381,7 +385,8 @@ user could pick. March C- and the power-down abuse read no bit wrong. The findin
      - WE_COL carries one shared footer a column. CLK_COL, the DIN delay and the PRE_N copy stay,
        because the write's hold margin and the precharge order rest on them (rows 20, 39, 40).
      - energy; write; trim.
-     - STATUS_33
+     - partly: the shared footer was built and not kept; CLK_COL, the DIN delay and the PRE_N
+       copy stay
    * - 34
      - The array is 206 um wide where sixteen cells need 55 um (write driver 9.69 um, sense
        amplifier 9.80 um), so the column array alone (18,750 um2) is larger than a register file of
@@ -390,7 +395,8 @@ user could pick. March C- and the power-down abuse read no bit wrong. The findin
      - A leaf redrawn from now on is at most two cell pitches (6.84 um) wide. The README gives
        the macro's area beside the register file's.
      - the column's sign-off; the README's area table.
-     - STATUS_34
+     - open: the column pitch is still 12.88 um; the README gives the area beside the
+       register file's
    * - 35
      - Read energy is 5.57 pJ, 2.7 times the register file's, and the sense amplifiers and outputs
        take 2.17 pJ of it: each amplifier's inner nodes carry six 1 um by 0.8 um loads.
@@ -398,14 +404,14 @@ user could pick. March C- and the power-down abuse read no bit wrong. The findin
      - Not changed: the inner loads hold the offset row (design notes, "Sense amplifier
        offset"). Read energy is printed beside write energy and did not grow.
      - energy at tt, read_pj with its breakdown.
-     - STATUS_35
+     - holds: read 5.16 pJ against 5.60 pJ before the work; sense amplifiers and outputs 2.16 pJ
    * - 36
      - The wake-up bench printed a supply peak of 5.95 mA at ff and 3.67 mA at tt against the
        header's 3 mA inrush budget, and no pending row said so.
      - moderate
      - As row 23; an inrush above the budget stands on the pending list with its figure.
      - wakeup at every corner.
-     - STATUS_36
+     - in: as row 23, no pending row needed
    * - 37
      - Nothing stated that the macro has no feedback amplifier and no self-biased block, which is
        why no stability or start-up row exists; and the read-failure probability used the offset
@@ -415,7 +421,7 @@ user could pick. March C- and the power-down abuse read no bit wrong. The findin
        VDD). The failure probability adds the amplifier's input-referred noise, an estimate from
        .noise at its sampling-phase bias integrated over a 0.25 ns window (0.16 to 0.29 mV).
      - the model bench prints noise_uv at every corner; the model's tests.
-     - STATUS_37
+     - in: both statements made; noise 0.16 to 0.29 mV at the five corners in the model bench
 
 Review of the write-energy structure
 ------------------------------------
@@ -445,28 +451,28 @@ structure before it was built.
        The levers that remain large are a limited bitline swing in the write (about 0.3 pJ at
        70% swing) and the sense inputs off the bitline (about 0.07 pJ net).
      - energy at tt, both patterns, each block beside its budget.
-     - STATUS_38
+     - open: 3.39 pJ; the floor and the levers left are in the design notes
    * - 39
      - A latch opened from CLK_COL alone reopens at the falling edge while the word line is still
        high, and the next word's pull-down drops the bitline by about 0.4 V in a 0.1 ns overlap.
      - serious
      - The latch keeps its WE term and stays shut until WE_COL has fallen.
      - write; the march at every corner.
-     - STATUS_39
+     - holds: the latch keeps its WE term; the march reads 48 words at every corner
    * - 40
      - Two DIN inverters leave about 0.07 ns of hold margin at ss and 0.12 ns at sf, and less
        than none if the latch keeps its WE term.
      - serious
      - The six-inverter DIN delay stays.
      - whole-macro benches move DIN 0.3 ns after the edge at every corner.
-     - STATUS_40
+     - holds: six inverters; whole-macro benches at every corner write every word
    * - 41
      - The sequencer's 0.35 pJ budget is out of reach: address latches, pulse latches, the
        power-state gates and the clock wire come to 0.41 to 0.47 pJ.
      - moderate
      - Budgeted at about 0.45 pJ; the address latches open only when EN is high.
      - energy, the sequencer's meter.
-     - STATUS_41
+     - in: 0.34 pJ on the packet pattern, within the 0.35 pJ budget
    * - 42
      - A per-column data gate (a local inverter and two NOR2) switches 11.4 fJ a column in a write,
        more than the WE_COL gate load it removes.
@@ -474,7 +480,8 @@ structure before it was built.
      - One shared WE footer a column in place of two stacked WE devices, with the data devices
        driven by the latch; it halves WE_COL's gate load with no switching logic.
      - energy; write; the column's LVS.
-     - STATUS_42
+     - not kept: one footer wrote 47 to 64% slower, and sizes that restored the write cost
+       more than the two stacks
    * - 43
      - With a data gate between WE_COL and the pull-downs, the precharge could turn on at the end
        of a write while a pull-down is still on.
@@ -482,14 +489,14 @@ structure before it was built.
      - No data gate was built, so the pull-downs follow WE_COL directly and the precharge returns
        two gates after them, as before.
      - write; energy.
-     - STATUS_43
+     - holds: no data gate was built
    * - 44
      - A pulse latch without reset gives an unknown PRE_N while the clock is high after reset, and
        during reset with EN and WE held high the pulses would fire into row 0.
      - minor
      - Every latch has a reset, and accept holds no pulse during reset.
      - reset test; logic bench.
-     - STATUS_44
+     - in: eight sg13g2_dllrq_1 latches with reset; the reset test reads no unknown output
    * - 45
      - A falling-edge clock gate built like the rising-edge one updates each power-state follower
        a cycle late, so RDY would rise 10 ns later.
@@ -497,7 +504,8 @@ structure before it was built.
      - A falling-edge gate uses a latch transparent while CLK is high, or the followers stay
        ungated.
      - logic bench, wake-up cycles; wakeup.
-     - STATUS_45
+     - in: the followers take the falling edge of the same gated clock, which the gate passes
+       in the cycle that moves them; wake-up 20.4 to 20.9 ns
 
 The review checked and found sound the rising-edge pulse gating (glitch-free, the latch holding
 through the high phase), the address against the enable at the falling edge (the enable leads
