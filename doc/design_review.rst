@@ -4,7 +4,8 @@ Design review
 The plan was broken by reviewers who saw only the requirements and the plan. They worked concrete
 cases through it, and every case below failed on the plan as first written. The fix is in the
 design, the fifth column names the testbench or run that covers it, and the last gives its
-status in run C7, the CI run recorded in the README.
+status in the CI run named at its head: run C7 for the reviews of the plan and its first changes,
+run C16, the CI run recorded in the README, for the write-energy work and the macro as landed.
 
 Plan review
 -----------
