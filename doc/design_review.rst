@@ -52,8 +52,8 @@ Plan review
        XSPICE truncation tolerance is restored. The march runs as two independent parts side by
        side, each from its own power-up, at every corner.
      - the README gives the CPU time of each bench from the sign-off run.
-     - open: 43 to 50 CPU minutes a corner in run C7, over the 40-minute aim; CI's
-       300 CPU-minutes are exceeded, and the pending list says so
+     - open in run C7: 43 to 50 CPU minutes a corner, over the 40-minute aim, and CI over its
+       300 CPU-minutes; met in run C16: 31.7 to 38.2 a corner and 285.9 in all
    * - 5
      - In a 100 ns power-down VDDP fell by 3 mV, so retention passed with the periphery still
        powered.
@@ -207,9 +207,9 @@ what was done.
        and the sense amplifier's output stage (about 0.6 ns) set it. The specification's
        4.0 ns limit holds with margin.
      - trim at ss, on the drawn column and with ``--schematic``.
-     - open: 2.14 ns at ss in run C7 on the drawn column, 2.13 ns on the schematic (a trim run
-       with ``--schematic`` recorded in commit c7afaf9), against
-       the 2.0 ns target; the 4.0 ns limit is met
+     - open in run C7: 2.14 ns at ss on the drawn column, 2.13 ns on the schematic (a trim run
+       with ``--schematic`` recorded in commit c7afaf9), against the 2.0 ns target; met in run
+       C16 with the clock-gated sequencer: 1.79 ns at ss
    * - 19
      - The write-energy budget used 45 fF of bitline where the drawn column gives about 52 fF
        (1.20 pJ, not 1.04), and left out the DIN delay (about 0.18 pJ with every bit toggling).
