@@ -160,6 +160,9 @@ CI over its CPU budget
    Run C11, on commit 604db7d with the same figures, took 432.3 CPU minutes, 270.9 of them in the
    march (58.7 at ff), run C12 on commit 158758f 390.6, 241.6 of them in the march (52.1 at ff),
    and run C13 on commit ac124cd 358.1, 219.3 of them in the march (47.5 at ff).
+   Run C16, on commit c8612a3 with the clock-gated sequencer, took 285.9 CPU minutes in 40 minutes,
+   172.0 of them in the march (38.1 at ff), inside the budget by less than the spread between
+   identical runs.
 
 Levers measured on a slice of the march
    Scratch runs of the first 130 ns of the checkerboard part at tt (supply ramp, reset, wake-up and
