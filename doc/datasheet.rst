@@ -15,7 +15,8 @@ nodes, and a footer switched by RWL, so a read never loads a storage node and re
 equals hold stability. One word is one row, so a row is written and read whole and no cell is
 half-selected.
 
-A sequencer of kit standard cells samples the host pins at the rising edge of CLK and drives
+A sequencer of kit standard cells takes the host pins through latches that are open while CLK is
+low, starts each access at the rising edge of CLK with pulses gated from the clock, and drives
 the row decoder, the column controls and the power-down order. A static NAND decoder drives the
 word lines, which are clamped low in power-down. Each of the sixteen columns has a PMOS precharge
 and equaliser, a DIN latch with a cross-coupled write driver, a StrongARM sense amplifier and an
