@@ -136,8 +136,8 @@ Each fault is a patch in tests/faults/ that `signoff run` applies to a copy of t
 |---|---|---|
 | write_polarity | the write driver's schematic drives the bitlines with the data inverted | LVS of the drawn write driver (column) |
 | sense_pair_uncrossed | the drain straps of the sense amplifier's upper input row are drawn uncrossed, so each inner node collects two BL and two BLB devices | LVS of the drawn sense amplifier (column) |
-| one_step_exit | the power-down exit releases the clamps and the main header at the same edge as the trickle header | the sequencer testbench, row logic_bench |
-| sense_start | the sense-enable delay line starts from the sequencer's sense start in place of the decoder's enable copy | the model bench, row model_agreement (17 to 20% at every corner) |
+| one_step_exit | the power-down exit releases the clamps and the main header at the same edge as the trickle header | the sequencer testbench, row logic_bench (646 failures in run C16) |
+| sense_start | the sense-enable delay line starts from the sequencer's sense start in place of the decoder's enable copy | the model bench, row model_agreement (19.9 to 21.3% at every corner in run C16) |
 
 ## Layout of the sources
 
