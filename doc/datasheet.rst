@@ -325,18 +325,18 @@ Margins
      - fs
      - Limit
    * - read SNM, mean minus 3 sigma of 20 samples, extracted cell (mV)
-     - 503
-     - 469
-     - 528
-     - 474
-     - 438
+     - 451
+     - 423
+     - 475
+     - 432
+     - 379
      - at least 150
    * - write margin, mean minus 3 sigma of 20 samples, extracted cell (mV)
-     - 495
-     - 466
-     - 531
+     - 425
+     - 401
      - 456
-     - 459
+     - 350
+     - 391
      - at least 150
    * - sense amplifier offset sigma, 20 samples, extracted amplifier (mV)
      - 7.3

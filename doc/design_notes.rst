@@ -276,8 +276,10 @@ Crossings
 
 ``make crossings`` ran each block's shortest bench once at ss and -40 C (1.08 V, worst passives), at
 ff with 1.08 V and 85 C (best passives), and at tt with worst and with best passives, on commit
-c7afaf9 (drawn leaves extracted, the rest on its schematic). Every row held except where noted
-below.
+c8612a3 with the clock-gated sequencer and the 5.7 um ramp load (drawn leaves extracted, the rest on
+its schematic). Every row held. The first run of the table, on commit c7afaf9 with the flip-flop
+sequencer, gave the same cell, write and offset figures, a trimmed code of 1 with 52.8 mV at ss and
+-40 C, and wake-up times 0.3 to 0.6 ns longer.
 
 .. list-table::
    :header-rows: 1
@@ -308,20 +310,25 @@ below.
      - 7.3
      - 7.3
    * - trimmed code, split (mV), read access (ns)
-     - 1, 52.8, 2.14
-     - 0, 84.1, 1.38
-     - 0, 67.1, 1.37
-     - 0, 65.5, 1.37
+     - 1, 57.9, 1.79
+     - 0, 87.7, 1.15
+     - 0, 71.3, 1.13
+     - 0, 71.2, 1.13
    * - split at code 0 (mV)
-     - 30.6
-     - 84.1
-     - 67.1
-     - 65.5
+     - 34.3
+     - 87.7
+     - 71.3
+     - 71.2
    * - wake-up (ns)
-     - 21.5
-     - 21.0
-     - 21.0
-     - 21.0
+     - 20.9
+     - 20.6
+     - 20.6
+     - 20.6
+   * - inrush at wake-up (mA)
+     - 1.46
+     - 1.19
+     - 1.43
+     - 1.42
 
 The passives move only the kit's resistors and MIM capacitors, which the macro uses for its
 decoupling and the damping resistor beside it, so the two tt columns differ a little in trim alone.
