@@ -279,7 +279,7 @@ ff with 1.08 V and 85 C (best passives), and at tt with worst and with best pass
 c8612a3 with the clock-gated sequencer and the 5.7 um ramp load (drawn leaves extracted, the rest on
 its schematic). Every row held. The first run of the table, on commit c7afaf9 with the flip-flop
 sequencer, gave the same cell, write and offset figures, a trimmed code of 1 with 52.8 mV at ss and
--40 C, and wake-up times 0.3 to 0.6 ns longer.
+-40 C, and wake-up times 0.4 to 0.6 ns longer.
 
 .. list-table::
    :header-rows: 1
