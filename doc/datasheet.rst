@@ -134,7 +134,8 @@ estimated wire loads, and the sequencer on the kit's cells. The flow figures com
 the routed sequencer (``make flow``), each corner alone with its own parasitics, a 5% derate and
 0.2 ns of clock uncertainty.
 
-.. list-table:: Input timing to the rising edge of CLK
+.. list-table:: Input timing to the rising edge of CLK (flow: ``make flow`` on the sequencer of
+   commit 633c2f2, the sequencer of run C16, whose flow gave the same slacks; DIN: run C16)
    :header-rows: 1
 
    * - Input
