@@ -365,6 +365,14 @@ Offset sigma without samples
    width and length terms are left out of the computed figure. No sense_offset run was made at ss,
    ff, sf or fs.
 
+Noise estimate at the wrong bias
+   The first .noise deck of the sense amplifier held its outputs through 2 kohm and let the inner
+   nodes find their own level, which put them at 0.16 V with the input pair in triode, and gave
+   6.6 mV of input noise at tt. Holding the inner nodes a threshold below VDDP and the outputs at
+   VDDP, and reading the pair's current through resistors, still gave 0.64 mV, most of it the 100
+   ohm resistors' own noise. The deck now holds both with sources and reads the inner nodes'
+   currents through noiseless current-controlled sources: 0.21 mV at tt.
+
 Ramp not recharged between delay pulses
    The first delay-line deck pulsed the enable every 4 ns and read the same delay at codes 4 to 7
    at ss, because 1.5 ns of low enable did not recharge the ramp with its trim loads through the
