@@ -54,7 +54,7 @@ Ports
      - rising edge samples the inputs and starts an access
    * - RST_N
      - in
-     - asynchronous reset, active low, into the power-down state
+     - asynchronous reset, active low, into the power-down state; must be low while VDD comes up
    * - EN
      - in
      - access enable
@@ -103,8 +103,11 @@ raise the inrush above the figure given under Power.
 DIN reaches the column latches through a delay of about 0.24 ns at the slow corner, and the latches
 close about 0.47 ns after the edge. A kit flip-flop driving DIN directly can change its output
 0.24 ns after the edge at the slow corner, so a host that does this needs a delay cell on each
-DIN. RST_N can be asserted at any time. Its release is timed like the other inputs, so it must
-come from a register clocked by CLK or arrive with CLK stopped.
+DIN. RST_N can be asserted at any time. It must be held low while VDD ramps up and released once
+VDD is in range. A macro powered up with RST_N high can start with RDY high while the main header
+and the VDDP discharge device are both on, so that it holds its bitlines below VDDP and draws
+supply current until PD or RST_N is asserted. The release of RST_N is timed like the other inputs,
+so it must come from a register clocked by CLK or arrive with CLK stopped.
 
 Power-down and wake-up
 ----------------------

@@ -513,3 +513,24 @@ through the high phase), the address against the enable at the falling edge (the
 by about 0.17 ns at ss and 0.08 ns at ff after the enable copy's extra load), the address settling
 about 1 ns into the low phase, power-down entry and wake-up with EN and WE held high, and the
 precharge turning off before the pull-downs at the start of a write.
+
+Power-up without reset
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 22 14
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 46
+     - A power-up with RST_N high can leave RDY high with the main header and the VDDP discharge
+       device both on.
+     - moderate
+     - The datasheet requires RST_N low while VDD comes up.
+     - every bench ramps VDD with RST_N low.
+     - in: datasheet

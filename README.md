@@ -37,7 +37,7 @@ The drawn core is one column: sixteen cells, precharge, write driver and sense a
 
 ## Supply model
 
-Every whole-macro bench feeds VDD through 0.5 ohm and 1 nH, the package of a bond-wired die, with no decoupling outside the macro, because the SoC grid that the macro sits on is not known and may give it none. The macro's own 10 pF of decoupling is part of its design and area. The supply ramps from 0 V over 4 ns with RST_N low, so every run starts from the reset state, and each cell gets a 50 mV charge on one storage node to set its power-up state, because corner runs carry no mismatch to break the symmetry. Every pin is driven through 200 ohm with 0.1 ns edges, inputs move 0.3 ns after the rising edge, and every output drives 10 fF and a kit inverter.
+Every whole-macro bench feeds VDD through 0.5 ohm and 1 nH, the package of a bond-wired die, with no decoupling outside the macro, because the SoC grid that the macro sits on is not known and may give it none. The macro's own 10 pF of decoupling is part of its design and area. The supply ramps from 0 V over 4 ns with RST_N low, as the macro requires at power-up (datasheet, Operation), so every run starts from the reset state, and each cell gets a 50 mV charge on one storage node to set its power-up state, because corner runs carry no mismatch to break the symmetry. Every pin is driven through 200 ohm with 0.1 ns edges, inputs move 0.3 ns after the rising edge, and every output drives 10 fF and a kit inverter.
 
 ## Area
 
