@@ -420,8 +420,8 @@ word-line waveform and the precharge release, the clock-to-enable delay, the sen
 resolution and its offset. Access is clock to the delay line's start, plus its delay, the
 resolution at the predicted split and the output stage. The split is the cell current at the word
 line's level, integrated from the word line's read threshold (or the precharge release, if later)
-to SAE, over the bitline capacitance. A column fails with probability Q((split - |mean offset|) /
-sigma), and a word with 1 - (1 - p)^16. The offset sigma is computed from each device group's
+to SAE, over the bitline capacitance. A column fails with probability
+``Q((split - |mean offset|) / sigma)``, and a word with ``1 - (1 - p)^16``. The offset sigma is computed from each device group's
 offset sensitivity to a threshold shift and the kit's matching coefficients, and sigma adds to it
 in quadrature the amplifier's input-referred noise. The noise is an estimate, because ngspice has
 no periodic noise analysis: .noise of the extracted amplifier held at its sampling-phase bias
