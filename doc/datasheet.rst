@@ -414,21 +414,21 @@ lowest code whose split at SAE reaches 50 mV, four times the offset sigma limit.
      - 62
 
 The read model (model/, ``make model``) predicts read access and the read-failure probability at
-every code and corner from block simulations: the cell's read current against the word-line
-level, the extracted column's bitline capacitance, the delay line's delay at each code, the
-word-line waveform and the precharge release, the clock-to-enable delay, the sense amplifier's
-resolution and its offset. Access is clock to the delay line's start, plus its delay, the
-resolution at the predicted split and the output stage. The split is the cell current at the word
-line's level, integrated from the word line's read threshold (or the precharge release, if later)
-to SAE, over the bitline capacitance. A column fails with probability
-``Q((split - |mean offset|) / sigma)``, and a word with ``1 - (1 - p)^16``. The offset sigma is
-computed from each device group's offset sensitivity to a threshold shift and the kit's matching
-coefficients, and sigma adds to it in quadrature the amplifier's input-referred noise. The noise
-is an estimate, because ngspice has no periodic noise analysis: .noise of the extracted amplifier held at its sampling-phase bias
-(SAE high, inner nodes a threshold below VDDP, outputs at VDDP), integrated up to 2 GHz, the band
-of a 0.25 ns sampling window. It gives 0.21, 0.29, 0.16, 0.19 and 0.27 mV at tt, ss, ff, sf and
-fs, against about 8 mV of offset. The model bench compares the predicted access with a
-whole-macro read at codes 3 and 7 at every corner.
+every code and corner from block simulations: the cell's read current against the word-line level,
+the extracted column's bitline capacitance, the delay line's delay at each code, the word-line
+waveform and the precharge release, the clock-to-enable delay, the sense amplifier's resolution and
+its offset. Access is clock to the delay line's start, plus its delay, the resolution at the
+predicted split and the output stage. The split is the cell current at the word line's level,
+integrated from the word line's read threshold (or the precharge release, if later) to SAE, over the
+bitline capacitance. A column fails with probability ``Q((split - |mean offset|) / sigma)``, and a
+word with ``1 - (1 - p)^16``. The offset sigma is computed from each device group's offset
+sensitivity to a threshold shift and the kit's matching coefficients, and sigma adds to it in
+quadrature the amplifier's input-referred noise. The noise is an estimate, because ngspice has no
+periodic noise analysis: .noise of the extracted amplifier held at its sampling-phase bias (SAE
+high, inner nodes a threshold below VDDP, outputs at VDDP), integrated up to 2 GHz, the band of a
+0.25 ns sampling window. In the model bench of run C16 it gives 0.21, 0.29, 0.16, 0.19 and 0.27 mV
+at tt, ss, ff, sf and fs, against about 8 mV of offset. The model bench compares the predicted access with a whole-macro read
+at codes 3 and 7 at every corner.
 
 .. list-table:: Model against transistors on read access (run C16, model bench)
    :header-rows: 1
