@@ -271,6 +271,15 @@ Output step of the transient
    macro. Whole-macro decks print at their step limit (0.1 or 0.25 ns) and let the step control
    choose below it.
 
+March against sign-off's time-out
+   The checkerboard part of the march is one ngspice process of 685 ns of the whole macro, and
+   sign-off stops a bench command after 60 minutes. In runs C17 and C18, on commits that change
+   documents only after run C16, every deck took about twice its CPU time in run C16, and that part
+   passed the time-out at tt, ff and sf, while ss and fs finished it in 39.1 to 40.3 CPU minutes
+   and 55 to 57 minutes. No fix is kept yet. The lever is the march's structure: the
+   checkerboard and its inverse as two parts from their own reset, one more reset and wake-up a
+   corner in CPU for about half the longest process; it was not built or run in this work.
+
 Crossings
 ---------
 

@@ -107,7 +107,7 @@ The flow and the logic bench print no CPU figure of their own. The other 24.5 of
 
 In run C16 the march takes 34.3 CPU-minutes at tt, 31.7 at ss, 38.2 at ff, 35.3 at sf and 32.6 at fs, each corner as two parts side by side (checkerboard and its inverse, 685 ns; walking ones with power-down, 415 ns), so it meets its aim of 40 at its slowest corner, and the model bench takes 3.9 at its slowest corner against its 5. It runs the whole array and all sixteen columns on transistors, about 4,100 devices, at the rated 100 MHz clock; the solver options and the step limit that carry every corner through are recorded in the design notes.
 
-A CPU figure moves by up to a third between identical runs on this machine. Runs C7 to C14, on earlier commits with the flip-flop sequencer, took 358 to 432 CPU-minutes and 49 to 58 minutes (the march 219 to 271 of them, 40.6 to 59 a corner), and the review of the macro as landed (design review) measured 301.2 on commit 709c60b. Run C16 is the first to meet the budget, by 14 CPU-minutes, which is inside that spread, so a later run on the same commit may miss it. Run C17, on a clean clone of commit 0f14726, whose benches and design are those of run C16, took 79 minutes and 361.5 CPU-minutes: each bench took about twice its CPU time in run C16, and the march at tt, ff and sf passed signoff's 60-minute time-out, so that run failed (pending list).
+A CPU figure moves by up to a third between identical runs on this machine. Runs C7 to C14, on earlier commits with the flip-flop sequencer, took 358 to 432 CPU-minutes and 49 to 58 minutes (the march 219 to 271 of them, 40.6 to 59 a corner), and the review of the macro as landed (design review) measured 301.2 on commit 709c60b. Run C16 is the first to meet the budget, by 14 CPU-minutes, which is inside that spread, so a later run on the same commit may miss it. Runs C17 and C18, on clean clones of commits 0f14726 and 9cab175, whose benches and design are those of run C16, took 79 and 77 minutes and 361.5 and 353.4 CPU-minutes: each bench took about twice its CPU time in run C16, and the march at tt, ff and sf passed signoff's 60-minute time-out, so both runs failed (pending list; design notes, "March against sign-off's time-out").
 
 ## Building and testing
 
