@@ -1,13 +1,16 @@
 PYTHON ?= python3
 CONFIG := signoff/ebepacketsram.toml
 CORNER ?= tt
-# the march runs six ngspice processes in one sign-off job, so four jobs fill eight cores
+# the march runs three ngspice processes in one sign-off job and every other bench one, so four
+# jobs keep eight cores busy while the march runs
 JOBS ?= 4
 SIGNOFF := signoff
 
 NETLISTS := cells/column.spice cells/array.spice cells/ebepacketsram.spice cells/ebepacketsram_metered.spice
-MACRO_DECKS := march_patterns march_retention trim model_access model_path wakeup energy leakage
+MACRO_DECKS := march_checkerboard march_inverse march_retention trim model_access model_path wakeup energy leakage
 ARRAY_DECKS := $(filter-out model_path,$(MACRO_DECKS))
+# the checkerboard and its inverse share one committed deck
+DECK_FILES := benches/march_pattern.sp $(patsubst %,benches/%.sp,$(filter-out march_checkerboard march_inverse,$(MACRO_DECKS)))
 STIMULUS := build/benches/supply_ramp.sp build/benches/output_loads.sp build/benches/model_path_wires.sp \
   $(foreach deck,$(MACRO_DECKS),build/benches/$(deck)_pins.sp build/benches/$(deck).json) \
   $(foreach deck,$(ARRAY_DECKS),build/benches/$(deck)_start.sp)
@@ -29,7 +32,7 @@ $(NETLISTS): cells/make_netlists.py cells/bitcell.spice cells/precharge.spice ce
 
 stimulus: $(STIMULUS)
 
-$(STIMULUS) &: benches/make_decks.py benches/stimulus.py cells/make_netlists.py $(MACRO_DECKS:%=benches/%.sp)
+$(STIMULUS) &: benches/make_decks.py benches/stimulus.py cells/make_netlists.py $(DECK_FILES)
 	$(PYTHON) benches/make_decks.py
 
 include rtl/logic.mk

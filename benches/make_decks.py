@@ -25,7 +25,9 @@ WAKE_WORD = 0xC3A5
 # the model's access check reads two rows that power up holding inverse words
 MODEL_CODES = (3, 7)
 MODEL_TAIL_NS = 0.5
-MODEL_RESET_NS = st.RAMP_NS + 0.5
+# the short decks release RST_N 0.5 ns after the supply ramp, ahead of the first edge, and wake up at
+# once, in place of two reset cycles
+RESET_NS = st.RAMP_NS + 0.5
 # one row written with all ones and all zeros in turn, the pattern that the write_energy row was
 # first judged on; the decoder and the predecode lines stay where they are
 ENERGY_ROW = 3
@@ -112,16 +114,27 @@ def bitlines():
     return [f"v(xsram.xarray.xcol{column}.{side})" for column in range(COLUMNS) for side in ("bl", "blb")]
 
 
-def march_patterns():
-    """Checkerboard written and read, then its inverse over it, so every cell flips."""
-    deck = Deck(checkerboard)
-    power_up(deck.host)
-    for pattern in (checkerboard, inverse):
-        for row in range(ROWS):
-            deck.host.write(row, pattern(row))
-        for row in range(ROWS):
-            deck.read(row, pattern(row))
+def march_pattern(pattern):
+    """A pattern written over its inverse, so every cell flips, then read; one part of the march.
+
+    Each pattern is a part of its own from its own reset, so that no ngspice process of the march
+    runs longer than the walking ones.
+    """
+    deck = Deck(lambda row: pattern(row) ^ MASK, st.Host(reset_ns=RESET_NS))
+    power_up(deck.host, reset_cycles=0)
+    for row in range(ROWS):
+        deck.host.write(row, pattern(row))
+    for row in range(ROWS):
+        deck.read(row, pattern(row))
     return deck, ["v(clk)"] + douts()
+
+
+def march_checkerboard():
+    return march_pattern(checkerboard)
+
+
+def march_inverse():
+    return march_pattern(inverse)
 
 
 def march_retention():
@@ -174,7 +187,7 @@ def model_access():
     DOUT bit. The run has no write, because every cycle of the whole macro costs about 25 CPU
     seconds at ss.
     """
-    deck = Deck(checkerboard, st.Host(trim=MODEL_CODES[-1], reset_ns=MODEL_RESET_NS))
+    deck = Deck(checkerboard, st.Host(trim=MODEL_CODES[-1], reset_ns=RESET_NS))
     first, second = TRIM_ROWS
     power_up(deck.host, reset_cycles=0)
     deck.read(first, checkerboard(first))
@@ -193,7 +206,7 @@ PATH_WIRES = [f"rwl{row}" for row in range(ROWS)] + [f"wwl{row}" for row in rang
 
 def model_path():
     """Clock to the delay line's start, on the sequencer and the decoder, for the reads of model_access."""
-    deck = Deck(None, st.Host(trim=MODEL_CODES[-1], reset_ns=MODEL_RESET_NS), pins=PATH_PINS)
+    deck = Deck(None, st.Host(trim=MODEL_CODES[-1], reset_ns=RESET_NS), pins=PATH_PINS)
     first, second = TRIM_ROWS
     power_up(deck.host, reset_cycles=0)
     deck.read(first, None)
@@ -303,9 +316,23 @@ def leakage():
     return deck, ["i(vsupply)", "v(xsram.vddp)", "v(xsram.sleep)"] + meters
 
 
-MACRO_DECKS = {"march_patterns": march_patterns, "march_retention": march_retention, "trim": trim,
+MACRO_DECKS = {"march_checkerboard": march_checkerboard, "march_inverse": march_inverse,
+               "march_retention": march_retention, "trim": trim,
                "model_access": model_access, "model_path": model_path,
                "wakeup": wakeup, "energy": energy, "leakage": leakage}
+
+
+# decks that one committed deck serves, with {part} in it standing for the deck's name
+DECK_FILES = {"march_checkerboard": "march_pattern", "march_inverse": "march_pattern"}
+
+
+def deck_path(name, decks=DECKS):
+    return decks / f"{DECK_FILES.get(name, name)}.sp"
+
+
+def deck_text(name, path):
+    """The committed deck of NAME as it runs, with {part} filled in."""
+    return path.read_text().replace("{part}", name)
 
 
 def joined_lines(text):
@@ -328,7 +355,7 @@ def pieces(name, deck):
 def check_deck(name, deck, saves, path):
     """The committed deck must take this stimulus, stop where the schedule ends and save what its figures read."""
     try:
-        lines = joined_lines(path.read_text())
+        lines = joined_lines(deck_text(name, path))
     except OSError as error:
         raise DeckError(f"{path}: {error.strerror}") from None
     for piece in pieces(name, deck):
@@ -353,7 +380,7 @@ def check_deck(name, deck, saves, path):
 
 def write(name, folder=OUT, decks=DECKS):
     deck, saves = MACRO_DECKS[name]()
-    check_deck(name, deck, saves, decks / f"{name}.sp")
+    check_deck(name, deck, saves, deck_path(name, decks))
     folder.mkdir(parents=True, exist_ok=True)
     texts = {"supply_ramp.sp": [st.supply_line()], f"{name}_pins.sp": st.pin_lines(deck.host, deck.pins)}
     if deck.start is not None:

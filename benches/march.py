@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Runs the two parts of the march side by side, one ngspice thread each, and prints the totals."""
+"""Runs the three parts of the march side by side, one ngspice thread each, and prints the totals."""
 
 import json
 import os
@@ -13,10 +13,12 @@ sys.path.insert(0, str(ROOT))
 
 from measure.macro import Read, march_figures  # noqa: E402
 from measure.waves import WaveError, read_waves  # noqa: E402
+from make_decks import deck_path, deck_text as filled_deck  # noqa: E402
 
 DECKS = ROOT / "benches"
 SCHEDULES = ROOT / "build" / "benches"
-PARTS = ["march_patterns", "march_retention"]
+# the checkerboard and its inverse, each over the other, and the walking ones over power-down
+PARTS = ["march_checkerboard", "march_inverse", "march_retention"]
 # the kit ships slow, typical and fast cell libraries only, and the skewed corners run at
 # 1.08 V like the slow one
 LIBRARIES = {"tt": "typ", "ss": "slow", "ff": "fast", "sf": "slow", "fs": "slow"}
@@ -45,9 +47,9 @@ def schedule(part):
 
 
 def deck_text(part, header, netlist, library):
-    path = DECKS / f"{part}.sp"
+    path = deck_path(part, DECKS)
     try:
-        lines = path.read_text().splitlines()
+        lines = filled_deck(part, path).splitlines()
     except OSError as error:
         raise MarchError(f"{path}: {error.strerror}") from None
     body = [line.replace("$ROOT", str(ROOT)).replace("{library}", library) for line in lines[1:]]

@@ -144,9 +144,13 @@ XSPICE truncation tolerance
 
 March length
    A whole-macro access costs about 15 CPU seconds at tt even with the solver options below. The
-   march is two parts that each start from their own reset: checkerboard and its inverse (69
-   cycles), and walking ones over power-down (45 cycles). The earlier six parts repeated the reset
-   and the wake-up in each and took 156 cycles.
+   earlier six parts repeated the reset and the wake-up in each and took 156 cycles; two parts,
+   checkerboard and then its inverse (685 ns) and walking ones over power-down (415 ns), took 109.
+   The march is now three parts that each start from their own reset, still 109 cycles: the
+   checkerboard written over its inverse and read (345 ns), the inverse written over the
+   checkerboard and read (345 ns), and the walking ones over power-down (415 ns). The two pattern
+   parts release RST_N 0.5 ns after the supply ramp, as the model's decks do, in place of two
+   reset cycles, so the third part costs no cycles, and each pattern now flips every cell.
 
 CI over its CPU budget
    Run C7 took 378.2 CPU minutes against CI's 300, 230 of them in the march (43 to 50 a corner),
@@ -272,13 +276,15 @@ Output step of the transient
    choose below it.
 
 March against sign-off's time-out
-   The checkerboard part of the march is one ngspice process of 685 ns of the whole macro, and
+   The checkerboard part of the march was one ngspice process of 685 ns of the whole macro, and
    sign-off stops a bench command after 60 minutes. In runs C17 and C18, on commits that change
    documents only after run C16, every deck took about twice its CPU time in run C16, and that part
    passed the time-out at tt, ff and sf, while ss and fs finished it in 39.1 to 40.3 CPU minutes
-   and 55 to 57 minutes. No fix is kept yet. The lever is the march's structure: the
-   checkerboard and its inverse as two parts from their own reset, one more reset and wake-up a
-   corner in CPU for about half the longest process; it was not built or run in this work.
+   and 55 to 57 minutes. The checkerboard and its inverse are now two parts, each from its own
+   reset (March length above), so the longest process is the walking ones over power-down, 415
+   ns, which took 22.5 to 23.1 CPU minutes at ss and fs in those runs. A run of the march at tt
+   alone on the three parts (``make march``, commit of the change) read 48 words and retained 16,
+   in 18.1, 18.2 and 20.2 CPU minutes for the three parts and 20 minutes in all.
 
 Crossings
 ---------

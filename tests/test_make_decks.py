@@ -9,7 +9,7 @@ import make_decks  # noqa: E402
 
 
 def committed(name):
-    return (make_decks.DECKS / f"{name}.sp").read_text()
+    return make_decks.deck_text(name, make_decks.deck_path(name))
 
 
 def check(name, text, tmp_path):
@@ -134,3 +134,27 @@ def test_energy_pattern_without_a_row_saved_fails(tmp_path):
     text = committed("energy").replace(" v(xsram.xarray.xcol15.xcell12.q)", "")
     with pytest.raises(make_decks.DeckError, match="save"):
         check("energy", text, tmp_path)
+
+
+# march parts
+
+@pytest.mark.parametrize("name,pattern", [("march_checkerboard", make_decks.checkerboard),
+                                          ("march_inverse", make_decks.inverse)])
+def test_pattern_part_writes_every_row_over_its_inverse_and_reads_it(name, pattern):
+    deck, saves = make_decks.MACRO_DECKS[name]()
+    writes = [cycle for cycle in deck.host.cycles if cycle["en"] and cycle["we"]]
+    assert [cycle["addr"] for cycle in writes] == list(range(make_decks.ROWS))
+    assert all(cycle["din"] == pattern(cycle["addr"]) == deck.start(cycle["addr"]) ^ make_decks.MASK
+               for cycle in writes)
+    assert [read["word"] for read in deck.reads] == [pattern(row) for row in range(make_decks.ROWS)]
+
+
+def test_march_parts_read_the_three_patterns():
+    sys.path.insert(0, str(make_decks.DECKS))
+    import march
+
+    words = [read["word"] for part in march.PARTS for read in make_decks.MACRO_DECKS[part]()[0].reads]
+    expected = [make_decks.checkerboard(row) for row in range(make_decks.ROWS)] + \
+        [make_decks.inverse(row) for row in range(make_decks.ROWS)] + \
+        [make_decks.walking_one(row) for row in range(make_decks.ROWS)]
+    assert words == expected

@@ -10,7 +10,8 @@ import march  # noqa: E402
 
 def test_combine_adds_words_and_takes_the_power_down_part():
     results = {
-        "march_patterns": {"words_correct": 31},
+        "march_checkerboard": {"words_correct": 16},
+        "march_inverse": {"words_correct": 15},
         "march_retention": {"words_correct": 16, "retained_words": 16,
                             "vddp_before_wake_v": 0.02, "dout_pd_max_v": 0.001},
     }
@@ -21,7 +22,7 @@ def test_combine_adds_words_and_takes_the_power_down_part():
 
 def test_combine_without_a_power_down_fails():
     with pytest.raises(march.MarchError):
-        march.combine({"march_patterns": {"words_correct": 32}})
+        march.combine({"march_checkerboard": {"words_correct": 16}, "march_inverse": {"words_correct": 16}})
 
 
 def test_combine_with_two_power_downs_fails():
@@ -59,14 +60,14 @@ def test_missing_deck_or_schedule_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(march, "DECKS", tmp_path)
     monkeypatch.setattr(march, "SCHEDULES", tmp_path)
     with pytest.raises(march.MarchError):
-        march.deck_text("march_patterns", "h", "n", "typ")
+        march.deck_text("march_inverse", "h", "n", "typ")
     with pytest.raises(march.MarchError):
-        march.schedule("march_patterns")
+        march.schedule("march_inverse")
 
 
 def test_parts_are_committed_decks_on_their_own_stimulus():
     for part in march.PARTS:
-        text = (march.DECKS / f"{part}.sp").read_text()
+        text = march.filled_deck(part, march.deck_path(part, march.DECKS))
         assert f".include $ROOT/build/benches/{part}_pins.sp" in text
         assert f".include $ROOT/build/benches/{part}_start.sp" in text
         assert "sequencer_cosim_{library}.spice" in text

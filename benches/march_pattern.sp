@@ -1,4 +1,4 @@
-march, checkerboard and its inverse, whole macro with the sequencer in d_cosim
+march, {part}: a pattern written over its inverse and read, whole macro with the sequencer in d_cosim
 * looser reltol, because every figure is a logic level, a split of tens of mV, a delay or a charge
 * over whole cycles
 * gear with KLU ran every corner through, while the trapezoidal rule stopped on a time step at the
@@ -10,6 +10,9 @@ march, checkerboard and its inverse, whole macro with the sequencer in d_cosim
 .include $ROOT/cells/array.spice
 .include $ROOT/cells/ebepacketsram.spice
 
+* one deck for the checkerboard and for its inverse, each a part of the march of its own; {part}
+* stands for the part, whose stimulus and power-up state make_decks.py writes
+
 * macro supply through the package, no decoupling outside the macro
 * the supply ramps up with RST_N low, so the run starts from the reset state
 * the ramp is an S-curve in short pieces, because its corners cap the time step while the array
@@ -20,8 +23,8 @@ Lsupply supply_l vdd 1n
 Vhost vhost 0 {vdd}
 
 * host pins, each through 200 ohm with 0.1 ns edges
-* checkerboard written and read, then its inverse over it
-.include $ROOT/build/benches/march_patterns_pins.sp
+* RST_N released after the ramp, the pattern written and read
+.include $ROOT/build/benches/{part}_pins.sp
 
 * next stage on every output, 10 fF and a kit inverter
 .include $ROOT/build/benches/output_loads.sp
@@ -33,10 +36,10 @@ Xsram clk rst_n en we addr0 addr1 addr2 addr3
 + dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 rdy
 + vdd 0 ebepacketsram
 
-* power-up state of the array, checkerboard
+* power-up state of the array, the inverse of the pattern, so every write flips all sixteen cells
 * one storage node of every cell starts at 50 mV, because corner runs carry no mismatch to
 * break the symmetry and all 256 cells would otherwise resolve at once
-.include $ROOT/build/benches/march_patterns_start.sp
+.include $ROOT/build/benches/{part}_start.sp
 
 .control
 set num_threads=1
@@ -52,7 +55,7 @@ save v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dou
 * 1 ns stopped the march at the wake-up at ss and 0.25 ns in a write of the walking ones at sf
 * start from the discharged state, because the operating point with the supply at 0 V and the
 * host pins already up did not converge within minutes at ss and -40 C
-tran 0.1n 685.0n uic
+tran 0.1n 345.0n uic
 wrdata waves.data v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 + v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
 .endc

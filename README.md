@@ -148,7 +148,7 @@ Each fault is a patch in tests/faults/ that `signoff run` applies to a copy of t
 | rtl/ | the sequencer in SystemVerilog, its d_cosim wrapper and the make rules of its views |
 | flow/ | the sequencer's configuration and constraints for the stock OpenROAD flow, its corner timing script and the script that prints the flow's figures |
 | scripts/ | the generators of the two sequencer views |
-| benches/ | the block decks and the whole-macro decks (trim, wakeup, energy, leakage and the march's two parts); benches/make_decks.py writes their host pin waveforms, the array's power-up state and their schedules into build/benches, benches/march.py runs the march's two parts, benches/macro_post.py takes their figures |
+| benches/ | the block decks and the whole-macro decks (trim, wakeup, energy, leakage, and the march's pattern deck, which serves its checkerboard and inverse parts, and its retention deck); benches/make_decks.py writes their host pin waveforms, the array's power-up state and their schedules into build/benches, benches/march.py runs the march's three parts, benches/macro_post.py takes their figures |
 | measure/ | the margin extraction and the whole-macro figures (words, access, split, wake-up, energy, leakage) |
 | signoff/ | the configurations, the locked limits and the pending list |
 | tests/ | pytest tests, test inputs in tests/cases/ and the planted faults in tests/faults/ |
