@@ -283,7 +283,7 @@ March against sign-off's time-out
    and 55 to 57 minutes. The checkerboard and its inverse are now two parts, each from its own
    reset (March length above), so the longest process is the walking ones over power-down, 415
    ns, which took 22.5 to 23.1 CPU minutes at ss and fs in those runs. A run of the march at tt
-   alone on the three parts (``make march``, commit of the change) read 48 words and retained 16,
+   alone on the three parts (``make march`` on commit 9da99d7) read 48 words and retained 16,
    in 18.1, 18.2 and 20.2 CPU minutes for the three parts and 20 minutes in all.
 
 Crossings
