@@ -279,12 +279,17 @@ March against sign-off's time-out
    The checkerboard part of the march was one ngspice process of 685 ns of the whole macro, and
    sign-off stops a bench command after 60 minutes. In runs C17 and C18, on commits that change
    documents only after run C16, every deck took about twice its CPU time in run C16, and that part
-   passed the time-out at tt, ff and sf, while ss and fs finished it in 39.1 to 40.3 CPU minutes
-   and 55 to 57 minutes. The checkerboard and its inverse are now two parts, each from its own
-   reset (March length above), so the longest process is the walking ones over power-down, 415
-   ns, which took 22.5 to 23.1 CPU minutes at ss and fs in those runs. A run of the march at tt
-   alone on the three parts (``make march`` on commit 9da99d7) read 48 words and retained 16,
-   in 18.1, 18.2 and 20.2 CPU minutes for the three parts and 20 minutes in all.
+   passed the time-out at tt, ff and sf, while ss and fs finished it in 39.1 to 40.3 CPU minutes and
+   55 to 57 minutes. The checkerboard and its inverse are now two parts, each from its own reset
+   (March length above), so the longest process is the walking ones over power-down, 415 ns, which
+   took 22.5 to 23.1 CPU minutes at ss and fs in run C18. A run of the march at tt alone on the
+   three parts (``make march`` on commit 9da99d7) read 48 words and retained 16, in 18.1, 18.2 and
+   20.2 CPU minutes for the three parts and 20 minutes in all. In CI run C19 (commit 354fad9), at
+   about the same speed, every corner finished: the pattern parts took 18.1 to 22.2 CPU minutes each
+   and the walking ones 20.0 to 23.9, and the last part ended 49.1 minutes after its corner started,
+   at ff, because fifteen march processes share the eight cores with the other benches. The margin
+   to the time-out is about a fifth, so a machine slower again than in run C19 could still reach it;
+   the CPU budget (pending list) is what closes it.
 
 Crossings
 ---------

@@ -53,7 +53,9 @@ Plan review
        side, each from its own power-up, at every corner.
      - the README gives the CPU time of each bench from the sign-off run.
      - open in run C7: 43 to 50 CPU minutes a corner, over the 40-minute aim, and CI over its
-       300 CPU-minutes; met in run C16: 31.7 to 38.2 a corner and 285.9 in all
+       300 CPU-minutes; met in run C16: 31.7 to 38.2 a corner and 285.9 in all; open again in
+       run C19, with the march in three parts on a machine 1.8 times slower: 56.2 to 68.2 a
+       corner and 511.6 in all
    * - 5
      - In a 100 ns power-down VDDP fell by 3 mV, so retention passed with the periphery still
        powered.

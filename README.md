@@ -56,7 +56,7 @@ The drawn column array alone is larger than the placed register file, because th
 
 ## Results
 
-The figures below come from run C16: `.ci/run` on a clean clone of commit c8612a3 with an empty HOME on 8 cores (SIGNOFF PASS for the column, SIGNOFF OPEN for the macro with 18 of 19 rows met and write_energy on the pending list; 2 of 2 planted faults caught in each configuration). "Extracted column" means the drawn cell, precharge, write driver, sense amplifier and word-line driver from their extracted layouts, with the rest of the macro on its schematic with estimated wire loads and the sequencer as kit cells on transistors (in the march, in d_cosim with each corner's Liberty timing). The column configuration (signoff/column.toml) passes on its own: zero DRC errors, an LVS match for every drawn leaf and the column, and the write row on the extracted column at every corner.
+The figures below come from run C16: `.ci/run` on a clean clone of commit c8612a3 with an empty HOME on 8 cores (SIGNOFF PASS for the column, SIGNOFF OPEN for the macro with 18 of 19 rows met and write_energy on the pending list; 2 of 2 planted faults caught in each configuration). "Extracted column" means the drawn cell, precharge, write driver, sense amplifier and word-line driver from their extracted layouts, with the rest of the macro on its schematic with estimated wire loads and the sequencer as kit cells on transistors (in the march, in d_cosim with each corner's Liberty timing). Run C19, the same on a clean clone of commit 354fad9 with the march in three parts (benches below), gave the same worst figure in every row, 48 words written and read back and 16 retained at every corner. The column configuration (signoff/column.toml) passes on its own: zero DRC errors, an LVS match for every drawn leaf and the column, and the write row on the extracted column at every corner.
 
 | Row | tt | ss | ff | sf | fs | Limit | View |
 |---|---|---|---|---|---|---|---|
@@ -105,9 +105,9 @@ CI's budget is 300 CPU-minutes and 60 minutes on 8 cores. Run C16, on a clean cl
 
 The flow and the logic bench print no CPU figure of their own. The other 24.5 of the 285.9 CPU-minutes are the planted faults, whose benches run again on patched copies, the flow, the logic bench, the installation, the tests, the layout and the column configuration.
 
-In run C16 the march takes 34.3 CPU-minutes at tt, 31.7 at ss, 38.2 at ff, 35.3 at sf and 32.6 at fs, each corner as two parts side by side (checkerboard and its inverse, 685 ns; walking ones with power-down, 415 ns), so it meets its aim of 40 at its slowest corner, and the model bench takes 3.9 at its slowest corner against its 5. It runs the whole array and all sixteen columns on transistors, about 4,100 devices, at the rated 100 MHz clock; the solver options and the step limit that carry every corner through are recorded in the design notes.
+In run C16 the march took 34.3 CPU-minutes at tt, 31.7 at ss, 38.2 at ff, 35.3 at sf and 32.6 at fs, each corner as two parts side by side (checkerboard and then its inverse, 685 ns; walking ones with power-down, 415 ns), so it met its aim of 40 at its slowest corner, and the model bench took 3.9 at its slowest corner against its 5. It runs the whole array and all sixteen columns on transistors, about 4,100 devices, at the rated 100 MHz clock; the solver options and the step limit that carry every corner through are recorded in the design notes.
 
-A CPU figure moves by up to a third between identical runs on this machine. Runs C7 to C14, on earlier commits with the flip-flop sequencer, took 358 to 432 CPU-minutes and 49 to 58 minutes (the march 219 to 271 of them, 40.6 to 59 a corner), and the review of the macro as landed (design review) measured 301.2 on commit 709c60b. Run C16 is the first to meet the budget, by 14 CPU-minutes, which is inside that spread, so a later run on the same commit may miss it. Runs C17 and C18, on clean clones of commits 0f14726 and 9cab175, whose benches and design are those of run C16, took 79 and 77 minutes and 361.5 and 353.4 CPU-minutes: each bench took about twice its CPU time in run C16, and the march at tt, ff and sf passed signoff's 60-minute time-out, so both runs failed (pending list; design notes, "March against sign-off's time-out").
+A CPU figure moves by up to a third between identical runs on this machine. Runs C7 to C14, on earlier commits with the flip-flop sequencer, took 358 to 432 CPU-minutes and 49 to 58 minutes (the march 219 to 271 of them, 40.6 to 59 a corner), and the review of the macro as landed (design review) measured 301.2 on commit 709c60b. Run C16 is the first to meet the budget, by 14 CPU-minutes, which is inside that spread, so a later run on the same commit may miss it. Runs C17 and C18, on clean clones of commits 0f14726 and 9cab175, whose benches and design are those of run C16, took 79 and 77 minutes and 361.5 and 353.4 CPU-minutes: each bench took about twice its CPU time in run C16, and the march at tt, ff and sf passed signoff's 60-minute time-out, so both runs failed (pending list; design notes, "March against sign-off's time-out"). The march now runs as three parts side by side, the checkerboard over its inverse and the inverse over the checkerboard (345 ns each) and the walking ones with power-down (415 ns), so that its longest process is about 60% of what it was. Run C19, on a clean clone of commit 354fad9, passed in 71 minutes and 511.6 CPU-minutes, both over the budget: the march took 307.4 CPU-minutes (56.2 at ss to 68.2 at ff, 1.8 times run C16), the other benches 160.7 (1.8 times), and the last part of the march ended 49.1 minutes into its 60-minute time-out, at ff. The budget stands on the pending list with these figures.
 
 ## Building and testing
 
