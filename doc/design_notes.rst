@@ -166,7 +166,10 @@ CI over its CPU budget
    and run C13 on commit ac124cd 358.1, 219.3 of them in the march (47.5 at ff).
    Run C16, on commit c8612a3 with the clock-gated sequencer, took 285.9 CPU minutes in 40 minutes,
    172.0 of them in the march (38.1 at ff), inside the budget by less than the spread between
-   identical runs.
+   identical runs. Run C19, on commit 354fad9 with the same circuits and the march in three parts,
+   took 511.6 CPU minutes in 71 minutes, 307.4 of them in the march (68.2 at ff): every bench took
+   about 1.8 times its CPU time in run C16, on a slower machine (March against sign-off's
+   time-out, below).
 
 Levers measured on a slice of the march
    Scratch runs of the first 130 ns of the checkerboard part at tt (supply ramp, reset, wake-up and
